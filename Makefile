@@ -1,0 +1,65 @@
+# AALCA: the specification's make targets. `make check` is the test command (CI runs it).
+# MODE is fast or slow (the amplifier's MODE pin: fast is MODE high); CORNER is one of the specification's.
+
+MODES   := fast slow
+CORNERS := tt ss_hot ss_cold ff_cold
+MODE    ?= fast
+CORNER  ?= tt
+LEAVES  := aalca_bias aalca_ota aalca_comp aalca_fb
+CONFIG  := signoff/aalca.toml
+FAST     = $(if $(filter fast,$(MODE)),1,0)
+SIM      = signoff sim $(CONFIG)
+# signoff sim judges every row on whatever it ran (a slow-mode run "misses" the fast-mode rows), so its exit
+# status is not the target's: a target fails when the bench did not print its figure.
+PRINTED  = grep -q -E '[:,] $(1)=[-0-9]' $(2) || { echo "make: the bench printed no $(1); see $(2)" >&2; exit 1; }
+comma   := ,
+export PDK := ihp-sg13g2
+
+.PHONY: all netlist sim stab noise sweep layout pex model-check datasheet check args
+.NOTPARALLEL:
+
+all: netlist
+
+# xschem netlists each leaf into build/, one run at a time (several at once can cut a netlist).
+netlist: $(LEAVES:%=build/%.spice)
+
+build/%.spice: design/%.sch design/%.sym
+	@mkdir -p build "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -o build -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "make: xschem wrote no .subckt $* into $@" >&2; rm -f $@; exit 1; }
+
+args:
+	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "make: MODE=$(MODE) is not valid; use one of: $(MODES)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: CORNER=$(CORNER) is not valid; use one of: $(CORNERS)" >&2; exit 2;; esac
+
+# The whole amplifier at transistor level: its 0.1% settling time (t_settle_ns), rising and falling edges.
+sim: args netlist
+	$(SIM) settle --corner $(CORNER) --at fast=$(FAST) > build/sim.log || true
+	@cat build/sim.log; $(call PRINTED,t_settle_ns,build/sim.log)
+
+# Phase margin by Tian's injection, loop closed at DC, amplify and reset phases.
+stab: args netlist
+	$(SIM) stab --corner $(CORNER) --at fast=$(FAST) > build/stab.log || true
+	@cat build/stab.log; $(call PRINTED,pm_deg,build/stab.log)
+
+# Input-referred .noise integrated over 1 kHz-10 MHz (vn_in_uv) and 1 kHz-2.5 MHz (vn_in_slow_uv).
+noise: args netlist
+	$(SIM) noise --corner $(CORNER) --at fast=$(FAST) > build/noise.log || true
+	@cat build/noise.log; $(call PRINTED,vn_in_uv,build/noise.log)
+
+# Every bench at every corner in both modes (offset: the nominal sample only), recorded in doc/sweep.md.
+sweep: netlist
+	$(SIM) settle stab olgain noise offset supply startup psrr --corner $(subst $(eval) ,$(comma),$(CORNERS)) \
+	  --at fast=0,1 --samples 0 > build/sweep.log || true
+	@! grep -E "gave no value|ngspice:|has no value" build/sweep.log || { echo "make: a bench failed; see build/sweep.log" >&2; exit 1; }
+	python3 doc/sweep.py < build/sweep.log > doc/sweep.md
+
+layout pex model-check datasheet:
+	@echo "make $@: not built yet (the architecture's steps 2 and 3); see signoff/pending" >&2; exit 1
+
+# The test command: netlist from source, the project's tests, every sign-off configuration whole, the open list.
+check: netlist
+	python3 -m pytest -q tests
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending

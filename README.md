@@ -1,0 +1,88 @@
+# AALCA: a column readout amplifier for CMOS image sensors on IHP SG13G2
+
+AALCA is the column amplifier of the sensor platform's image-sensor chips: an inverting switched-capacitor
+stage of gain -Cin/Cf = -4 around a two-stage Miller op-amp, all sg13_hv devices on a 3.3 V supply (rated
+3.0 to 3.6 V, -20 to 85 C). It settles a 1 V output step to 0.1% within 400 ns into a 1 pF column-ADC
+sampling capacitor, drawing at most 0.3 mA; a quarter-current slow mode (MODE low) serves low-frame-rate
+capture. Four blocks, each an xschem schematic under design/, joined in design/aalca.spice:
+
+```
+              RST ─────────────────────────┐
+                          ┌──── aalca_fb ──┴─────────────────┐
+ VIN ─(5k, bench)─────────┤ Cin 2p ──┬── INN       Cf 0.5p    │
+                          │          └── TG(RST, RSTB) ───────┼── VOUT ── 1 pF (bench)
+                          └──────────────┬────────────────────┘   │
+                                         │INN                     │ (aalca joins OA and VOUT;
+ VREF ────────────────────────── INP ┌───┴──── aalca_ota ────┐    │  stab puts Tian's probe
+                                     │ PMOS pair, NMOS mirror │──OA┘  between them)
+                                     │ NMOS CS stage          │   │
+                                     └──VPB────────N1─────────┘   │
+                                         │          │             │
+ MODE ─► aalca_bias ──── VPB ────────────┴─► aalca_comp: Mz (triode) ─ Cc ─ OA
+         beta-multiplier, rppd,                replica M8/M10/M11 sets Mz's gate
+         start-up, 4:1 output legs
+```
+
+- **aalca_bias** (VDD VSS MODE VPB): constant-gm NMOS beta-multiplier (K = 4, rppd), a start-up leg, four
+  2.5 uA output legs of which MODE low switches three off, into the PMOS diode that sets VPB (10 uA fast,
+  2.5 uA slow), decoupled to VDD.
+- **aalca_ota** (VDD VSS INP INN OUT N1 VPB): PMOS input pair 72u/1u with its own well, NMOS mirror, NMOS
+  common-source second stage; tail 50 uA and second stage 120 uA in fast mode.
+- **aalca_comp** (VDD VSS N1 OUT VPB): Cc = 1.2 pF cap_cmim in series with the triode nulling device Mz,
+  whose gate a replica holds at Rz = (1/gm6)(1 + CL/Cc) in both modes.
+- **aalca_fb** (VDD VSS VIN INN OUT RST): Cin = 4 and Cf = 1 units of 0.5 pF cap_cmim, the reset
+  transmission gate (its NMOS conducts alone at the 1.0 V reset level) with a half-size dummy, RST to RSTB
+  inverter.
+
+## Results
+
+From `make check` on 2026-12-25 (signoff's spec/table.md of that run; every block simulated from its
+schematic: nothing is drawn or extracted yet, so no row is signed off on the extracted core). Worst value
+over the specification's corners tt, ss_hot, ss_cold, ff_cold and the row's modes.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| settle_fast: 0.1% settling, fast mode | <= 400 ns | 266.5 ns | ss_hot | met on the schematic |
+| settle_slow: 0.1% settling, slow mode | <= 1600 ns | 600.4 ns | ss_hot | met on the schematic |
+| phase_margin, worse of amplify and reset phases, both modes | >= 55 deg | 67.8 deg | ff_cold, slow | met on the schematic |
+| dc_gain, open loop | >= 66 dB | 85.6 dB | ss_hot, fast | met on the schematic |
+| noise_fast, input-referred 1 kHz-10 MHz (an estimate: reset kT/C omitted) | <= 100 uV | 68.8 uV | ss_hot | met on the schematic |
+| offset_sigma, 30 fixed-seed mismatch samples | <= 3 mV | 1.49 mV | tt | met on the schematic |
+| idd_fast, supply current with bias | <= 300 uA | 201.9 uA | tt | met on the schematic |
+| bias_startup, worse of ramp and zero-current start | <= 150 us | 82.4 us | ss_cold, fast | met on the schematic |
+| model_settle, model against transistors | <= 15 % | none | | not built yet (open) |
+| psrr_100k (stretch) | >= 40 dB | 50.1 dB | ff_cold | met on the schematic |
+| noise_slow, 1 kHz-2.5 MHz (stretch; an estimate) | <= 150 uV | 53.3 uV | ss_hot | met on the schematic |
+
+Every bench at every corner in both modes is in the sweep record, "AALCA: every bench at every corner in
+both modes" (`make sweep` on 2026-12-25). What is not met or not built yet is in signoff/pending, which
+`make check` prints: the drawn and extracted core, the real-number model, the mode bench, the planted
+faults and the datasheet.
+
+## Use
+
+On a fresh machine with the tools below, these do all the set-up themselves (they netlist the schematics):
+
+    make sim MODE=fast CORNER=tt      # the whole amplifier at transistor level: its settling time, t_settle_ns
+    make check                        # the tests: netlist, pytest, signoff run on each configuration, the open list
+
+Also `make stab MODE=slow` (phase margin by Tian's injection, loop closed at DC), `make noise MODE=fast`
+(input-referred .noise integrated over 1 kHz-10 MHz) and `make sweep`. MODE is fast or slow; CORNER is one
+of tt, ss_hot, ss_cold, ff_cold; anything else stops with a message naming the valid values. `make layout`,
+`pex`, `model-check` and `datasheet` are not built yet and say so.
+
+Measured on this machine (8 cores), 2026-12-25: `make sim MODE=fast CORNER=tt` took 5.2 s of wall time
+(netlists already made) and `make check` 20.4 s from a clean build folder.
+
+## Tools it needs
+
+ngspice (45), xschem (3.4.7) with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, GNU
+make, and **signoff**, the project's sign-off command (`signoff help`). `make check` runs `signoff run` on
+each configuration in signoff/; only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything that failed is on the open list (signoff/pending), and is not a sign-off.
+
+## Layout of the project
+
+design/ (leaves and aalca.spice), bench/ (ngspice decks and their Python post steps), signoff/ (aalca.toml,
+the locked aalca.limits.toml, the open list), tests/ (pytest; cases/ holds the project's own test inputs),
+doc/ (review table, second-review notes, design notes), .ci/run (CI: installs what it uses, runs make check).

@@ -12,7 +12,7 @@ The specification asks the real-number model's fast-mode settling time to agree 
 transistors within 15%, either way. The plan only says that the model bench prints the error in percent,
 and the locked row has a maximum of 15 and no minimum. With the usual signed error,
 100 (t_model - t_xtor) / t_xtor, a model that settles in 200 ns against 300 ns of transistors reads -33%
-and passes. That is the likely direction of error, since the two-pole model leaves out the mirror's
+and passes (the review's worked example, not a simulation). That is the likely direction of error, since the two-pole model leaves out the mirror's
 pole-zero pair and the input pair's gradual limiting, both of which lengthen the transistors' settling.
 
 Rule for the model bench (not built yet, step 3): ``settle_err_pct = 100 |t_model_ns - t_xtor_ns| / t_xtor_ns``,

@@ -1,38 +1,99 @@
-"""Design review DR1: the stab bench's measurement on a two-pole macromodel of known phase margin.
+# ---------------------------------------------------------------------------
+# test_stab_measure.py: bench/loopgain.py on known and garbled loops
+# ---------------------------------------------------------------------------
 
-The case deck (tests/cases/stab_two_pole.sp) wires a macromodel as the stab bench wires AALCA; this test puts
-the stab bench's own .control section under it, runs ngspice, and runs bench/loopgain.py on what it wrote.
-The amplify copy has 45.0 deg by construction and must read 45 +- 2 deg; the reset copy's margin is
-computed here from the same element values and must read within 2 deg of it.
-"""
-
+import importlib.util
 import re
 import subprocess
 import sys
 
 import numpy as np
+import pytest
 
 from spicerun import ROOT, run
 
+SCRIPT = ROOT / "bench" / "loopgain.py"
+CASE_DIR = ROOT / "tests" / "cases" / "loopgain"
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
+
+_spec = importlib.util.spec_from_file_location("loopgain_cases", CASE_DIR / "make_cases.py")
+make_cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(make_cases)
+
+
+def loopgain(folder):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True, check=False)
+    figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+    return done.returncode, figures, done.stdout, done.stderr
+
 
 def exact_pm(a2):
-    """Phase margin of T = (1000 a2 / 3) / ((1 + s/p1)(1 + s/p2)), p1 = 100 Hz, p2 = 10 MHz."""
+    # T = (1000 a2 / 3) / ((1 + s/p1)(1 + s/p2)), p1 = 100 Hz, p2 = 10 MHz
     f = np.logspace(0, 9, 200001)
     loop = (1000 * a2 / 3) / ((1 + 1j * f / 100) * (1 + 1j * f / 1e7))
     k = np.argmin(np.abs(np.abs(loop) - 1))
     return 180 + np.degrees(np.angle(loop[k]))
 
 
+# ---------------------------------------------------------------------------
+# The bench's own control section on a macromodel (design review DR1)
+# ---------------------------------------------------------------------------
+
 def test_two_pole_macromodel(tmp_path):
     bench = (ROOT / "bench/stab.sp").read_text()
     control = re.search(r"(?ms)^\.control\b.*?^\.endc\b", bench)[0]
     case = (ROOT / "tests/cases/stab_two_pole.sp").read_text()
     run(case + "\n" + control + "\n", tmp_path, with_leaves=False)
-    done = subprocess.run([sys.executable, str(ROOT / "bench/loopgain.py"), str(tmp_path)],
-                          capture_output=True, text=True, check=True)
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    assert abs(float(figures["pm_amp_deg"]) - 45.0) <= 2, done.stdout
+    status, figures, stdout, stderr = loopgain(tmp_path)
+    assert status == 0, stderr
+    assert abs(figures["pm_amp_deg"] - 45.0) <= 2, stdout
     assert abs(exact_pm(424.264) - 45.0) < 0.01
-    assert abs(float(figures["pm_rst_deg"]) - exact_pm(212.132)) <= 2, done.stdout
-    assert float(figures["pm_deg"]) == float(figures["pm_amp_deg"])
-    assert abs(float(figures["fc_mhz"]) - 10.0) < 0.5, done.stdout
+    assert abs(figures["pm_rst_deg"] - exact_pm(212.132)) <= 2, stdout
+    assert figures["pm_deg"] == figures["pm_amp_deg"]
+    assert abs(figures["fc_mhz"] - 10.0) < 0.5, stdout
+
+
+# ---------------------------------------------------------------------------
+# Generated tables
+# ---------------------------------------------------------------------------
+
+def test_cases_match_their_generator():
+    for name, (files, _) in make_cases.build().items():
+        for file, text in files.items():
+            path = CASE_DIR / name / file
+            if text is None:
+                assert not path.exists(), f"{name}/{file} must not exist"
+            else:
+                assert path.read_text(encoding="ascii") == text, f"{name}/{file}: rerun make_cases.py"
+
+
+@pytest.mark.parametrize("name, worse", [("rst_worse", "pm_rst_deg"), ("amp_worse", "pm_amp_deg")])
+def test_the_worse_phase_is_taken_in_both_orders(name, worse):
+    status, figures, stdout, stderr = loopgain(CASE_DIR / name)
+    amp, rst = make_cases.CASES[name]
+    assert status == 0, stderr
+    assert figures["pm_amp_deg"] == pytest.approx(amp, abs=0.3)
+    assert figures["pm_rst_deg"] == pytest.approx(rst, abs=0.3)
+    assert figures["pm_deg"] == figures[worse] == min(figures["pm_amp_deg"], figures["pm_rst_deg"])
+    assert f"the worse loop is the {worse.split('_')[1]} phase" in stdout
+
+
+@pytest.mark.parametrize(
+    "name, reason",
+    [
+        ("garbled_text", "line 61"),
+        ("garbled_columns", "line 61"),
+        ("garbled_cut_line", "partial"),
+        ("garbled_nan", "line 61"),
+        ("garbled_inf", "line 61"),
+        ("garbled_header", "header"),
+        ("garbled_names", "header"),
+        ("empty", "empty"),
+        ("missing", "cannot read"),
+    ],
+)
+def test_a_missing_or_garbled_table_is_an_error(name, reason):
+    status, figures, stdout, stderr = loopgain(CASE_DIR / name)
+    assert status != 0
+    assert figures == {} and " = " not in stdout
+    assert "stab_rst.dat" in stderr and reason in stderr

@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# make_cases.py: writes the loopgain.py test tables
+# ---------------------------------------------------------------------------
+# Every folder here holds a stab_amp.dat and a stab_rst.dat written by this script, in the format of the
+# stab deck's wrdata (wr_singlescale, wr_vecnames, numdgt 10). Rerun it after any change here.
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+
+# three-pole loop gain: 80 dB at DC, crossing near 10 MHz, the second pole setting the margin
+DC_GAIN = 1e4
+POLE1   = 1e3
+POLE2   = {"good": 25e6, "poor": 9e6}
+POLE3   = 1e9
+
+
+# ---------------------------------------------------------------------------
+# Loop gain and its known margin
+# ---------------------------------------------------------------------------
+
+def loop_gain(freq, pole2):
+    s = 1j * freq
+    return DC_GAIN / ((1 + s / POLE1) * (1 + s / pole2) * (1 + s / POLE3))
+
+
+def exact_margin(pole2):
+    low, high = 1e5, 1e9
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        low, high = (mid, high) if abs(loop_gain(mid, pole2)) > 1 else (low, mid)
+    phase = sum(-math.degrees(math.atan(low / pole)) for pole in (POLE1, pole2, POLE3))
+    return 180 + phase
+
+
+def sweep():
+    # ngspice's "dec 20 10 2g"
+    return np.append(10.0 * 10 ** (np.arange(0, 20 * math.log10(2e8) + 1e-9) / 20), 2e9)
+
+
+def table_text(name, pole2, names=None):
+    freq = sweep()
+    loop = loop_gain(freq, pole2)
+    names = names or ("frequency", f"real({name})", f"imag({name})")
+    lines = ["".join(f" {column:<17s}" for column in names)]
+    for row in zip(freq, loop.real, loop.imag):
+        lines.append("".join(f"{value: .10e} " for value in row))
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Garbling
+# ---------------------------------------------------------------------------
+
+def replace_field(text, line_number, column, field):
+    lines = text.split("\n")
+    fields = lines[line_number].split()
+    fields[column] = field
+    lines[line_number] = "".join(f"{value:>17s} " for value in fields)
+    return "\n".join(lines)
+
+
+def drop_field(text, line_number):
+    lines = text.split("\n")
+    lines[line_number] = " ".join(lines[line_number].split()[:-1]) + " "
+    return "\n".join(lines)
+
+
+def cut_last_number(text):
+    return text[: text.rindex("e")]
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+def build():
+    """Every case: folder -> ({file: text or None for no file}, expected (pm_amp_deg, pm_rst_deg) or None)."""
+    good, poor = POLE2["good"], POLE2["poor"]
+    amp = table_text("ta", good)
+    rst = table_text("tr", poor)
+    expected = (exact_margin(good), exact_margin(poor))
+    garbled = {
+        "garbled_text": replace_field(rst, 60, 1, "1.0000000000e+0x"),
+        "garbled_columns": drop_field(rst, 60),
+        "garbled_cut_line": cut_last_number(rst),
+        "garbled_nan": replace_field(rst, 60, 2, "nan"),
+        "garbled_inf": replace_field(rst, 60, 1, "inf"),
+        "garbled_header": rst.split("\n", 1)[1],
+        "garbled_names": table_text("tr", poor, ("frequency", "imag(tr)", "real(tr)")),
+        "empty": "",
+        "missing": None,
+    }
+    cases = {
+        # the reset phase is the worse one, and the amplify phase in the other order
+        "rst_worse": ({"stab_amp.dat": amp, "stab_rst.dat": rst}, expected),
+        "amp_worse": (
+            {"stab_amp.dat": table_text("ta", poor), "stab_rst.dat": table_text("tr", good)},
+            expected[::-1],
+        ),
+    }
+    for name, text in garbled.items():
+        cases[name] = ({"stab_amp.dat": amp, "stab_rst.dat": text}, None)
+    return cases
+
+
+CASES = {name: expected for name, (_, expected) in build().items()}
+
+
+def main():
+    for name, (files, _) in build().items():
+        folder = HERE / name
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir()
+        for file, text in files.items():
+            if text is not None:
+                (folder / file).write_text(text, encoding="ascii")
+
+
+if __name__ == "__main__":
+    main()

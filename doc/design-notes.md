@@ -67,3 +67,39 @@ project, made while sizing a block.
 - Fix: one `dec 50` sweep from 1 kHz to 10 MHz; bench/noise_sum.py integrates the summed input-referred
   density itself, each interval as a power law (as ngspice does; exact for 1/f and white noise), cutting
   the 2.5 MHz edge inside its interval. The resistor test reads sqrt(4kTRB) in both bands.
+
+## Step 2: measurement code
+
+The figures of the first three notes come from hand runs of the step 1 post steps on the test tables that
+this step added (tests/cases/startup, loopgain and noise_sum).
+
+### A bias that starts late crashed the start-up measurement (bench/startup.py)
+- Failed: a table whose held start begins at 230 us of the 250 us run stopped startup.py with an
+  IndexError after it had printed t_ramp_us, so the bench printed no t_start_us, and a crash catches no
+  fault (late_start.dat; the second review of the first cut found the same crash, RV2).
+- Cause: the last 10% of that run averages 124 uA, over half the 210 uA design current, so the start was
+  timed. Its last sample was still outside the 10% band, and the script read the sample after it.
+- Fix: a current still outside its band at the end of the run scores the run's length, with a message
+  line that says why.
+
+### A cut start-up record was timed (bench/startup.py)
+- Failed: the known-ramp table cut at 120 us printed t_start_us = 90.00 and exited 0
+  (truncated_120us.dat). The second review saw 90.1 us from a record cut the same way.
+- Cause: the script did not know the deck's stop time, and a cut record still has a last 10% to average.
+- Fix: the bench's post line passes the deck's stop time (--stop 250e-6), and a record that ends more than
+  one output step (its largest time step) away from it is an error. A test checks that the post line and
+  the deck's .param tstop agree.
+
+### Garbled tables were read as numbers (bench/loopgain.py, noise_sum.py, startup.py)
+- Failed: loopgain.py read a nan in stab_rst.dat as pm_rst_deg = nan, took the amplify phase as the worse
+  one and printed pm_deg = 68.92, a pass. An inf, a missing header line or swapped column names went
+  unnoticed in all three scripts. noise_sum.py read an output density cut to "4.0000000000" on the last
+  line as 4 V/sqrt(Hz), printed vn_out_div4_uv = 176589647 and exited 0, and it stopped on a garbled or
+  missing noise_parts.txt only after it had printed its figures. startup.py gave 150 us in place of 90 us
+  for a table with one inf, and read a last line cut to "2.0000100000" as 2 A.
+- Cause: Python's float() takes nan, inf and a number cut short, the header line was skipped unread, and
+  nothing checked that the last line ends.
+- Fix: every post step, settling.py included, reads its tables through one strict reader (bench/wrdata.py).
+  The header must hold exactly the deck's vector names, every field must have wrdata's "% .Ne" form, the
+  last line must end with a line end, and every value must be finite. Each script reads all its inputs
+  before it prints a figure.

@@ -1,9 +1,6 @@
-"""Run ngspice decks for the project's tests, the way the sign-off runs a bench, with no sign-off involved.
-
-The kit's models at a named corner (the specification's corners), one thread, and the four leaves as
-make netlists them under build/ (xschem comments out their .subckt lines; they are restored here). Each
-run works in its own folder. run() returns the log and every `name = number` line as {name: value}.
-"""
+# ---------------------------------------------------------------------------
+# spicerun.py: ngspice runs for the tests at the specification corners
+# ---------------------------------------------------------------------------
 
 import os
 import re
@@ -13,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 LEAVES = ("aalca_bias", "aalca_ota", "aalca_comp", "aalca_fb")
-# name: (MOS section, rppd section, MIM section, temperature, vdd): the specification's corners
+# the specification's corners: MOS, rppd and MIM sections, temperature, vdd
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", 27, 3.3),
     "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 85, 3.0),
@@ -24,7 +21,7 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s*$", re
 
 
 def leaves():
-    """The leaves' netlists with their .subckt and .ends lines restored."""
+    # xschem comments out a top cell's .subckt and .ends lines, so they are restored here
     texts = []
     for name in LEAVES:
         path = ROOT / "build" / f"{name}.spice"
@@ -36,7 +33,7 @@ def leaves():
 
 
 def run(deck, folder, corner="tt", params=None, with_leaves=True, minutes=10):
-    """Run the deck text (its first line a title) in folder at corner; params are .param lines put last."""
+    """Run the deck text in its own folder; return the log and its "name = number" lines as a dict."""
     mos, res, cap, temp, vdd = CORNERS[corner]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,5 +1,6 @@
-"""The leaves' netlists (make netlist) have the ports of the architecture's table, in its order:
-design/aalca.spice connects them by position."""
+# ---------------------------------------------------------------------------
+# test_netlists.py: leaf port order and sizing notes
+# ---------------------------------------------------------------------------
 
 import re
 
@@ -7,6 +8,7 @@ import pytest
 
 from spicerun import ROOT
 
+# design/aalca.spice connects the leaves by position, so the order must be the architecture's
 PORTS = {
     "aalca_bias": "VDD VSS MODE VPB",
     "aalca_ota": "VDD VSS INP INN OUT N1 VPB",
@@ -24,10 +26,11 @@ def test_port_order(cell):
 
 
 def named(name, texts):
-    """Whether a text element names the device, alone or in a range such as C1-C5 (case aside)."""
+    # alone, or in a range such as C1-C5
     if re.search(rf"\b{name}\b", texts, re.I):
         return True
-    prefix, number = re.fullmatch(r"([A-Za-z]+)(\d*)", name).groups() if re.fullmatch(r"[A-Za-z]+\d*", name) else (name, "")
+    match = re.fullmatch(r"([A-Za-z]+)(\d*)", name)
+    prefix, number = match.groups() if match else (name, "")
     for low, high in re.findall(rf"\b{prefix}(\d+)\s*-\s*{prefix}?(\d+)\b", texts, re.I):
         if number and int(low) <= int(number) <= int(high):
             return True
@@ -36,7 +39,6 @@ def named(name, texts):
 
 @pytest.mark.parametrize("cell", sorted(PORTS))
 def test_sizes_beside_devices(cell):
-    """Every device in the schematic has a text element naming it beside it (its reason for its size)."""
     sch = (ROOT / "design" / f"{cell}.sch").read_text()
     devices = re.findall(r"(?m)^C \{sg13g2_pr/\S+\.sym\} .*\{name=(\w+)", sch)
     texts = " ".join(re.findall(r"(?ms)^T \{(.*?)\}", sch))

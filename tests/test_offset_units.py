@@ -1,5 +1,6 @@
-"""Design review DR6: the offset bench prints millivolts. A 10 mV source inserted at INP, in a copy of
-bench/offset.sp, must move vos_mv by 10.0 +- 0.2 against the same run without it (typical corner)."""
+# ---------------------------------------------------------------------------
+# test_offset_units.py: the offset bench prints millivolts
+# ---------------------------------------------------------------------------
 
 from spicerun import ROOT, run
 
@@ -7,6 +8,7 @@ DUT = "XDUT vdd vss vin vref vout vdd mode aalca"
 
 
 def test_ten_millivolts_read_ten(tmp_path):
+    # design review DR6: a 10 mV source at INP moves vos_mv by 10.0
     bench = (ROOT / "bench/offset.sp").read_text()
     assert DUT in bench
     copy = bench.replace(DUT, "VTEST vrefp vref 10m\n" + DUT.replace(" vref ", " vrefp "))

@@ -1,9 +1,6 @@
-"""Tests of bench/settling.py (design review DR5), run as the command that the settle bench runs.
-
-The waveform cases are in tests/cases/settling/, written by make_cases.py there, which also holds each
-case's expected figures (CASES). One more test, where ngspice is installed, checks the parser against a
-record that ngspice's wrdata itself writes (a one-pole stand-in driven by the deck's stimulus).
-"""
+# ---------------------------------------------------------------------------
+# test_settling.py: bench/settling.py on generated waveforms
+# ---------------------------------------------------------------------------
 
 import importlib.util
 import math

@@ -1,23 +1,10 @@
 #!/usr/bin/env python3
-"""Generates the waveform cases of tests/test_settling.py: every *.dat file in this folder was written by
-this script (run it from anywhere: `python3 tests/cases/settling/make_cases.py`).
-
-Each case is a record in the exact format that the settle deck's `wrdata settle.dat v(vsrc) v(vout)`
-writes with `set wr_singlescale` and `set wr_vecnames` (checked against ngspice 45): a header line of
-names, each as " %-15s", then one line a time point, each value as "% .8e ", every line ending "\n".
-
-The timeline is the deck's: the input vsrc rests at 1.5 V, steps down 0.25 V with a 10 ns edge starting at
-200 ns (midpoint 205 ns), and back up one hold later (midpoint 1805 ns); the record ends one hold after
-that (3405 ns). Both holds last 1600 ns (4x the 400 ns limit). Time steps are uneven, as ngspice's are:
-1 ns on the edges, then growing by 8% a step up to 10 ns. The output rests at 1.0 V. Known answers:
-- an exponential of time constant tau that starts at the input edge's midpoint settles to 0.1% of its
-  1 V step in tau ln(1000);
-- one pole of time constant tau driven by the 10 ns (T) input ramp answers from the ramp's start, and
-  settles in tau ln(1000 (tau / T)(exp(T / tau) - 1)) - T / 2 from the midpoint (its error after the
-  ramp is (tau / T)(exp(T / tau) - 1) exp(-x / tau), x from the ramp's start);
-- the ringing case's answer is found here on a 50 ps grid of its formula, then by bisection.
-CASES holds each case's expected figures (t_rise_ns, t_fall_ns), in ns (None: an error).
-"""
+# ---------------------------------------------------------------------------
+# make_cases.py: writes the settling.py test waveforms
+# ---------------------------------------------------------------------------
+# Every *.dat file in this folder is written by this script, in the format of the settle deck's
+# `wrdata settle.dat v(vsrc) v(vout)` with wr_singlescale and wr_vecnames, as ngspice 45 writes it.
+# Rerun it after any change here.
 
 import math
 from pathlib import Path
@@ -27,21 +14,22 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 NAMES = ("time", "v(vsrc)", "v(vout)")
 
-NS = 1e-9
-EDGE = 10 * NS
-HOLD = 1600 * NS
-START1 = 200 * NS  # first input edge starts; its midpoint is START1 + EDGE / 2
-START2 = START1 + HOLD
+# the deck's timeline: holds of four times the 400 ns limit
+NS         = 1e-9
+EDGE       = 10 * NS
+HOLD       = 1600 * NS
+START1     = 200 * NS
+START2     = START1 + HOLD
 MID1, MID2 = START1 + EDGE / 2, START2 + EDGE / 2
-STOP = MID2 + HOLD
+STOP       = MID2 + HOLD
 VSRC_REST, VSRC_LOW = 1.5, 1.25
 REST, GAIN = 1.0, -4.0
-LN1000 = math.log(1000.0)
-HOLD_NS = HOLD / NS
+LN1000     = math.log(1000.0)
+HOLD_NS    = HOLD / NS
 
 
 def time_grid():
-    """Uneven time points: 20 ns at rest, 1 ns on the edges, then 0.5 ns growing 8% a step to 10 ns."""
+    # uneven, as ngspice's: 20 ns at rest, 1 ns on the edges, then 0.5 ns growing 8% a step to 10 ns
     points = list(np.arange(0.0, START1, 20 * NS))
     for start, end in ((START1, START2), (START2, STOP)):
         points += list(start + np.arange(0, 11) * NS)
@@ -76,7 +64,8 @@ def ramp_pole(x, tau):
 
 
 def ramp_pole_ns(tau_ns):
-    """Known 0.1% settling time of ramp_pole from the edge's midpoint, in ns."""
+    # One pole driven by the 10 ns ramp T answers from the ramp's start, with an error of
+    # (tau / T)(exp(T / tau) - 1) exp(-x / tau) after it, so it settles from the midpoint as below.
     ramp = EDGE / NS
     return tau_ns * math.log(1000 * (tau_ns / ramp) * (math.exp(ramp / tau_ns) - 1)) - ramp / 2
 
@@ -104,7 +93,7 @@ def output_wave(t, rise, fall, gain=GAIN, offset=0.0, clip=None):
 
 
 def last_exit_ns(g, band=1e-3, span=HOLD):
-    """Last time that |1 - g| > band, by a 50 ps grid and bisection (the continuous answer), in ns."""
+    """Last time that |1 - g| > band, in ns: a 50 ps grid, then bisection."""
     x = np.arange(0.0, span, 50e-12)
     out = np.flatnonzero(np.abs(1.0 - g(x)) > band)
     lo, hi = x[out[-1]], x[out[-1] + 1]

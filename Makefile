@@ -49,7 +49,7 @@ noise: args netlist
 
 # Every bench at every corner in both modes (offset: the nominal sample only), recorded in doc/sweep.md.
 sweep: netlist
-	$(SIM) settle stab olgain noise offset supply startup psrr --corner $(subst $(eval) ,$(comma),$(CORNERS)) \
+	$(SIM) settle stab olgain noise offset supply startup psrr pedestal --corner $(subst $(eval) ,$(comma),$(CORNERS)) \
 	  --at fast=0,1 --samples 0 > build/sweep.log || true
 	@! grep -E "gave no value|ngspice:|has no value" build/sweep.log || { echo "make: a bench failed; see build/sweep.log" >&2; exit 1; }
 	python3 doc/sweep.py < build/sweep.log > doc/sweep.md

@@ -34,6 +34,11 @@ capture. Four blocks, each an xschem schematic under design/, joined in design/a
   transmission gate (its NMOS conducts alone at the 1.0 V reset level) with a half-size dummy, RST to RSTB
   inverter.
 
+VREF, the reset level, must be held at 1.0 V by a source of at most 500 Ohm, with 5 pF of decoupling to VSS
+at the pin. Every bench drives it that way, from a 1.0 V source through 500 Ohm with 5 pF at the pin. The
+reference is shared by the columns of a chip, so its own noise is common to every column and is left out of
+the noise figures.
+
 ## Results
 
 From `make check` on 2026-12-25 (signoff's spec/table.md of that run; every block simulated from its
@@ -84,5 +89,5 @@ everything that failed is on the open list (signoff/pending), and is not a sign-
 ## Layout of the project
 
 design/ (leaves and aalca.spice), bench/ (ngspice decks and their Python post steps), signoff/ (aalca.toml,
-the locked aalca.limits.toml, the open list), tests/ (pytest; cases/ holds the project's own test inputs),
+the locked aalca.limits.toml, the open list), tests/ (pytest; cases/ holds the project's own test inputs, faults/ the planted faults),
 doc/ (review table, second-review notes, design notes), .ci/run (CI: installs what it uses, runs make check).

@@ -15,7 +15,7 @@ run in this project that answers it, and its status. "Built" means the test or r
 | DR6 | vos in volts passes 1000x too easily | the offset bench prints vos_mv in mV; tests/test_offset_units.py inserts a 10 mV source at INP in a copy of the bench and must read 10.0 +- 0.2 mV more | built |
 | DR7 | MODE changed while RST is low shifts VOUT until the next reset; VPB needs time after a change | rule: MODE changes only while RST is high; mode bench (reset time needed after a change, shift of a mid-conversion change), a project stretch row, figure in the datasheet | not built yet (step 2): on the open list |
 | DR8 | the PM plan ignored the mirror's pole-zero, the switch divider and p3 | stab at every corner, both modes, both phases (the phase_margin row), pm_amp_deg and pm_rst_deg printed | built |
-| DR9 | the TG's PMOS is off at 1.0 V; Ron and pedestal | NMOS sized for Ron <= 1.5 kOhm at every corner (the worst is ss_hot, not ss_cold as planned: design notes), half-size dummy on INN; the settle bench prints pedestal_mv at every corner (worst -3.76 mV, ff_cold slow, `make sweep` on 2026-12-25); stab's reset phase at every corner, ss_cold included | built |
+| DR9 | the TG's PMOS is off at 1.0 V; Ron and pedestal | NMOS sized for Ron <= 1.5 kOhm at every corner (the worst is ss_hot, not ss_cold as planned: design notes), half-size dummy on INN; the pedestal bench prints it at reltol 1e-5 and vntol 1e-8 (at reltol 1e-3 it read up to a third low), and the project row reset_pedestal holds its magnitude to 15 mV at every corner in both modes (run at tt and ff_cold in both modes so far, by `signoff sim` of the pedestal bench on 2026-12-25: worst -3.55 mV, ff_cold slow); stab's reset phase at every corner, ss_cold included | built |
 | DR10 | PSRR bench with RST low has no DC path at INN | 100 GOhm (noiseless) across Cf in psrr; it prints vout_dc_v beside psrr_db | built |
 | DR11 | the kit's hv PMOS flicker is not low | pair area sized for 1/f; the noise bench lists its top contributors (bench/noise_sum.py) | built |
 | R2-1 | the model's settling error has no sign, so a too-fast model passes | rule: settle_err_pct = 100 abs(t_model - t_xtor) / t_xtor, with a too-fast and a too-slow test case | not built yet (step 3): on the open list |

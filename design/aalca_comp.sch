@@ -10,49 +10,60 @@ C {iopin.sym} 0 -640 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {iopin.sym} 0 -610 0 0 {name=p3 lab=N1 sim_pinnumber=3}
 C {iopin.sym} 0 -580 0 0 {name=p4 lab=OUT sim_pinnumber=4}
 C {ipin.sym} 0 -550 0 0 {name=p5 lab=VPB sim_pinnumber=5}
-T {aalca_comp: lead compensation. Cc in series with Mz (triode) from OUT to N1 (Mz's source on N1).
-Replica: M8 (VPB) -> M10 diode on M11 diode. M11 = one finger of M6 at M6's current density, so
-V(VRS) = VGS6 = V(N1): Mz and M10 have equal source voltage and body effect and Mz's VGS = VGS10.
-Rz = 1/(k'(W/L)z Vov10) with gm10 = k'(W/L)10 Vov10 -> Rz = ((W/L)10/(W/L)z)/gm10; sized so that
-Rz = (1/gm6)(1 + CL/Cc) = 2.17/gm6 (CL 1.4 pF, Cc 1.2 pF): zero at p2 = gm6/CL.
-M5, M7 and M8 all mirror VPB, so slow mode scales I6 and I10 alike: gm6 Rz = 2.08 to 2.21 at all corners, both modes.} 140 -680 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -160 0 0 {name=CC model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
+T {aalca_comp: lead compensation, Cc in series with Mz (triode) from OUT to N1 (Mz's source on N1)
+Replica: M8 (VPB) -> M10 diode on M11 diode; M11 runs at M6's current density, so V(VRS) = VGS6 = V(N1)
+and Mz's VGS = VGS10: Rz = 1/(k'(W/L)z Vov10) = ((W/L)10/(W/L)z)/gm10
+Sized for Rz = (1/gm6)(1 + CL/Cc) = 3.71/gm6 (CL 1.4 pF, Cc 0.52 pF): zero at p2 = gm6/CL
+M5, M7 and M8 all mirror VPB, so slow mode scales I6 and I10 alike
+gm6 Rz = 3.35 to 4.07 over the four corners and both modes (opcheck runs, wire loads in)} 140 -680 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -160 0 0 {name=CC model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -190 0 0 {name=l1 lab=NZ}
 C {lab_pin.sym} 300 -130 0 0 {name=l2 lab=OUT}
-T {Cc: cap_cmim 28.2u x 28.2u = 1.197 pF at tt (measured)
-GBW = gm1/(2 pi Cc) ~34 MHz tt; slew I5/Cc ~42 V/us fast.
-1.3 pF gains 1 deg of PM and costs 18 ns of settling (ss_hot).
-Top plate (c0, PLUS) on NZ; bottom plate (c1, the larger substrate
-parasitic) on OUT, the low-impedance node.} 430 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 240 0 0 {name=MZ l=1u w=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Cc: cap_cmim 18.5u x 18.5u, 0.52 pF at tt
+GBW = gm1/(2 pi Cc) ~ 67 MHz tt; slew I5/Cc ~ 97 V/us fast
+The reset phase (feedback factor ~1) sets it: 17.5u gave 62 deg at ff_cold fast, 18.5u gives 63.6
+Top plate (PLUS) on NZ; bottom plate, the larger substrate parasitic, on OUT} 430 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 240 0 0 {name=MZ l=1u w=5.82u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 240 0 0 {name=l3 lab=VGZ}
 C {lab_pin.sym} 320 210 0 1 {name=l4 lab=NZ}
 C {lab_pin.sym} 320 270 0 1 {name=l5 lab=N1}
 C {lab_pin.sym} 320 240 0 1 {name=l6 lab=VSS}
-T {Mz nulling device, triode (VDS ~0): W=9u L=1u
-(W/L)z = 9 x (W/L)10 with I10 = I6/12 -> Rz = 2.15/gm6 (tt):
-Rz 1.9 kOhm fast, 4.5 kOhm slow at tt (gm6 1.14 / 0.47 mS);
-gm6 Rz = 2.08 to 2.21 over the four corners and both modes.
-Gate area 9 um2 keeps its channel cap on N1 small (p3 = 1/(Rz C1) high).} 430 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -160 0 0 {name=M8 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Mz nulling device, triode (VDS ~0): W=5.82u L=1u
+(W/L)z = 5.82 x (W/L)10 with I10 = I6/12 -> Rz = 3.75/gm6 at tt fast
+Rz 3.95 kOhm fast, 9.6 kOhm slow at tt
+Gate area 5.8 um2 keeps its channel capacitance on N1 small (p3 = 1/(Rz C1) high)} 430 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -160 0 0 {name=M8 l=1u w=5.83u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -160 0 0 {name=l7 lab=VPB}
 C {lab_pin.sym} 1420 -130 0 1 {name=l8 lab=VGZ}
 C {lab_pin.sym} 1420 -190 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 1420 -160 0 1 {name=l10 lab=VDD}
-T {M8 replica source: W=10u L=1u ng=1, 10 uA fast / 2.5 uA slow
-(VPB contract). V(VGZ) ~2.2 V at ss_cold: VSD 0.8 V, saturated.} 1530 -200 0 0 0.25 0.25 {}
+T {M8 replica source: W=5.83u L=1u, 5.83 uA fast / 1.46 uA slow = I6/12 (VPB contract)
+V(VGZ) ~2.2 V at ss_cold: VSD 0.8 V, saturated} 1530 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 140 0 0 {name=M10 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 140 0 0 {name=l11 lab=VGZ}
 C {lab_pin.sym} 1420 110 0 1 {name=l12 lab=VGZ}
 C {lab_pin.sym} 1420 170 0 1 {name=l13 lab=VRS}
 C {lab_pin.sym} 1420 140 0 1 {name=l14 lab=VSS}
-T {M10 replica diode: W=2u L=2u at 10 uA, Vov 0.47 V fast, 0.23 V slow
-so Rz and 1/gm6 track over corners and the 4:1 mode step;
-its VGS sets Mz's VGS (same source level and bulk).} 1530 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 440 0 0 {name=M11 l=0.8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M10 replica diode: W=2u L=2u at 5.83 uA
+so Rz and 1/gm6 track over corners and the 4:1 mode step
+its VGS sets Mz's VGS (same source level and bulk)} 1530 100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 440 0 0 {name=M11 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 440 0 0 {name=l15 lab=VRS}
 C {lab_pin.sym} 1420 410 0 1 {name=l16 lab=VRS}
 C {lab_pin.sym} 1420 470 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 1420 440 0 1 {name=l18 lab=VSS}
-T {M11 = one 4u/0.8u finger of M6 (M6: 12 of them at 120 uA):
-10 uA -> M6's current density, so V(VRS) = VGS6 = V(N1).} 1530 400 0 0 0.25 0.25 {}
+T {M11 = one 2.5u/0.5u finger of M6 (M6: 12 of them at 70 uA)
+5.83 uA -> M6's current density, so V(VRS) = VGS6 = V(N1)} 1530 400 0 0 0.25 0.25 {}
+T {WIRE LOADS (estimates until the cell is drawn; route 0.15 fF/um, MIM bottom plate 7.1 aF/um2 and 27.5 aF/um of edge)} 140 620 0 0 0.3 0.3 {}
+C {capa.sym} 300 750 0 0 {name=CW1 m=1 value=6f footprint=1206 device="wire load"}
+C {lab_pin.sym} 300 720 0 0 {name=l19 lab=NZ}
+C {lab_pin.sym} 300 780 0 0 {name=l20 lab=VSS}
+T {CW1 NZ: 40 um from Cc's top plate to Mz} 340 730 0 0 0.25 0.25 {}
+C {capa.sym} 300 900 0 0 {name=CW2 m=1 value=6f footprint=1206 device="wire load"}
+C {lab_pin.sym} 300 870 0 0 {name=l21 lab=VGZ}
+C {lab_pin.sym} 300 930 0 0 {name=l22 lab=VSS}
+T {CW2 VGZ: 40 um from the replica to Mz's gate} 340 880 0 0 0.25 0.25 {}
+C {capa.sym} 300 1050 0 0 {name=CW3 m=1 value=4.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 300 1020 0 0 {name=l23 lab=OUT}
+C {lab_pin.sym} 300 1080 0 0 {name=l24 lab=VSS}
+T {CW3 OUT: Cc's bottom plate, 342 um2 (2.4 fF) and 74 um of edge (2.0 fF)} 340 1030 0 0 0.25 0.25 {}

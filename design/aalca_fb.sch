@@ -72,3 +72,13 @@ C {lab_pin.sym} 1980 60 0 0 {name=l27 lab=RST}
 C {lab_pin.sym} 2020 30 0 1 {name=l28 lab=RSTB}
 C {lab_pin.sym} 2020 90 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 2020 60 0 1 {name=l30 lab=VSS}
+T {WIRE LOADS (estimates; this cell stays schematic): route 0.15 fF/um of Metal1 or Metal2,
+MIM bottom plate (Metal5) 7.1 aF/um2 and 27.5 aF/um of edge: 2.4 + 2.0 = 4.4 fF a unit} -400 300 0 0 0.3 0.3 {}
+C {capa.sym} 0 450 0 0 {name=CW1 m=1 value=25f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 420 0 0 {name=l31 lab=VIN}
+C {lab_pin.sym} 0 480 0 0 {name=l32 lab=VSS}
+T {CW1 VIN: the four Cin bottom plates (17.6 fF) and 50 um of route from the column pin} 40 430 0 0 0.25 0.25 {}
+C {capa.sym} 0 600 0 0 {name=CW2 m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 570 0 0 {name=l33 lab=OUT}
+C {lab_pin.sym} 0 630 0 0 {name=l34 lab=VSS}
+T {CW2 OUT: Cf's bottom plate (4.4 fF) and 25 um of route} 40 580 0 0 0.25 0.25 {}

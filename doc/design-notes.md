@@ -103,3 +103,41 @@ this step added (tests/cases/startup, loopgain and noise_sum).
   The header must hold exactly the deck's vector names, every field must have wrdata's "% .Ne" form, the
   last line must end with a line end, and every value must be finite. Each script reads all its inputs
   before it prints a figure.
+
+## Step 2: speed at the same current
+
+The figures below come from hand runs: a scratch harness outside the project ran the project's own decks
+on copies of the leaves with the sizes named, the wire-load estimates in and the kit's models at the named
+corner. Phase margin is the worse of the amplify and reset phases. The first cut, with the wire loads in,
+read 214.4 ns and 201.9 uA at tt (43.3 pC) and 66.4 deg at ss_hot slow.
+
+### Halving Cc alone lost the reset phase (aalca_comp)
+- Failed: Cc 0.6 pF (20u square), Mz resized to keep Rz = (1/gm6)(1 + CL/Cc), settled in 135.2 ns at tt
+  but left 60.5 deg at tt slow and 62.5 deg at tt fast; 0.43 pF (17u) reached 114.1 ns with 54.9 deg.
+- Cause: with the feedback factor near 1 the reset loop now crosses at 45 to 60 MHz, where the NMOS
+  mirror's pole-zero pair (8u/3u, 24 um2 of gate each) and p3 = 1/(Rz C1) cost most. Rz grows as Cc
+  shrinks, and M6's 38 um2 of gate (48u/0.8u) sat on N1.
+- Fix: M6 at 30u/0.5u (2.6x less gate on N1, +7 deg) and a smaller mirror (+3 to +5 deg). M6's
+  0.5 um length still leaves 79.9 dB of open-loop gain at ss_hot against the specification's 66 dB.
+
+### The small mirror and a short pair broke the offset target (aalca_ota)
+- Failed: mirror 5.3u/2u and pair 50u/0.7u with Cc 0.43 pF held 67.7 deg everywhere and settled in
+  118.8 ns at tt, but offset sigma read 2.22 mV over the 30 fixed-seed samples against the 2 mV target.
+- Cause: the threshold terms alone give 1.66 mV (offset sensitivity of each device from a hand run times
+  the kit's delvto sigma), and the pair at L = 0.7 um measured a third more than its delvto share (the
+  pair alone, the other devices matched: 1.34 mV at 70u/0.7u, 1.04 mV at 72u/1u), the kit's 3 nm dL term.
+- Fix: pair 60u/1u and mirror 6u/3u (18 um2), 1.62 mV over the same 30 samples, and Cc back up to
+  0.52 pF (18.5u) for the 3 deg that the larger devices cost.
+
+### The second stage's current bought no settling (aalca_ota)
+- Failed: at Cc 0.39 pF, 120, 100 and 85 uA in M6 settled alike (106.4 to 106.6 ns at tt).
+- Cause: the settling is set by the amplify-phase loop (feedback factor 0.18) behind the 5 kOhm x Cin =
+  10 ns source pole, and the output slews little; the zero tracks 1/gm6, so p2 is cancelled at any current.
+- Fix: the gain goes to current as well as to speed. M6 and M7 run at 70 uA (M7 70u, ng 10), the replica
+  at 70/12 uA (M8 5.83u, M11 one 2.5u finger of M6), so the cell draws 147.5 uA at tt against 201.9 uA.
+  Speed beyond about 110 ns would cost phase margin steeply, because the source pole alone needs about
+  75 ns to reach 0.1%.
+
+The sizes that landed read, in hand runs: 133.2 ns and 147.5 uA at tt (19.6 pC), phase margin 63.6 deg at
+worst (ff_cold fast, reset phase), 68.6 uV of noise at ss_hot, 1.62 mV offset sigma. The sign-off run's
+figures are in the README.

@@ -1,4 +1,7 @@
-# AALCA: the specification's make targets. `make check` is the test command (CI runs it).
+# ---------------------------------------------------------------------------
+# Makefile: AALCA's netlists, benches and test command
+# ---------------------------------------------------------------------------
+# The specification's make targets. `make check` is the test command (CI runs it).
 # MODE is fast or slow (the amplifier's MODE pin: fast is MODE high); CORNER is one of the specification's.
 
 MODES   := fast slow
@@ -53,6 +56,26 @@ sweep: netlist
 	  --at fast=0,1 --samples 0 > build/sweep.log || true
 	@! grep -E "gave no value|ngspice:|has no value" build/sweep.log || { echo "make: a bench failed; see build/sweep.log" >&2; exit 1; }
 	python3 doc/sweep.py < build/sweep.log > doc/sweep.md
+
+# Reset time needed after the pin changes into the mode MODE names (t_mode_us), and the shift of a change
+# with RST low (dv_mode_mv).
+.PHONY: mode crossings
+mode: args netlist
+	$(SIM) mode --corner $(CORNER) --at fast=$(FAST) > build/mode.log || true
+	@cat build/mode.log; $(call PRINTED,t_mode_us,build/mode.log)
+
+# Each block's shortest bench at the corner crossings, outside CI, recorded in doc/crossings.md, failures too.
+# The crossing corners are in bench/crossings.toml; each bench runs in the modes that its rows name.
+CROSSINGS        := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := startup olgain stab settle
+
+crossings: netlist
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1; cat build/crossings/$$corner.log; done
+	python3 doc/crossings.py --config bench/crossings.toml --logs build/crossings --benches $(CROSSING_BENCHES) \
+	  --out doc/crossings.md $(CROSSINGS)
 
 layout pex model-check datasheet:
 	@echo "make $@: not built yet (the architecture's steps 2 and 3); see signoff/pending" >&2; exit 1

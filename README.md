@@ -71,6 +71,12 @@ Also `make stab MODE=slow` (phase margin by Tian's injection, loop closed at DC)
 of tt, ss_hot, ss_cold, ff_cold; anything else stops with a message naming the valid values. `make layout`,
 `pex`, `model-check` and `datasheet` are not built yet and say so.
 
+`make crossings` runs each block's shortest bench (startup, olgain, stab and settle, in the modes that their
+rows name) once at the corner crossings of bench/crossings.toml: slow and cold, fast and hot at 3.0 V, and
+the passives' corners against the transistors'. signoff judges every row there against the specification's
+limits, and doc/crossings.md records the figures, misses and failed benches with the date of the run. It
+is not part of `make check`, and the target fails when anything there failed.
+
 Measured on this machine (8 cores), 2026-12-25: `make sim MODE=fast CORNER=tt` took 5.2 s of wall time
 (netlists already made) and `make check` 20.4 s from a clean build folder.
 

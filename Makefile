@@ -72,7 +72,7 @@ CROSSING_BENCHES := startup olgain stab settle
 crossings: netlist
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner \
+	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner \
 	    > build/crossings/$$corner.log 2>&1; cat build/crossings/$$corner.log; done
 	python3 doc/crossings.py --config bench/crossings.toml --logs build/crossings --benches $(CROSSING_BENCHES) \
 	  --out doc/crossings.md $(CROSSINGS)

@@ -13,24 +13,25 @@ C {ipin.sym} 0 -550 0 0 {name=p5 lab=VPB sim_pinnumber=5}
 T {aalca_comp: lead compensation, Cc in series with Mz (triode) from OUT to N1 (Mz's source on N1)
 Replica: M8 (VPB) -> M10 diode on M11 diode; M11 runs at M6's current density, so V(VRS) = VGS6 = V(N1)
 and Mz's VGS = VGS10: Rz = 1/(k'(W/L)z Vov10) = ((W/L)10/(W/L)z)/gm10
-Sized for Rz = (1/gm6)(1 + CL/Cc) = 3.71/gm6 (CL 1.4 pF, Cc 0.52 pF): zero at p2 = gm6/CL
+Sized for Rz = (1/gm6)(1 + CL/Cc) = 3.9/gm6 with Cc 0.52 pF and CL 1.5 pF, the amplify-phase load
+(1 pF, Cf in series with Cin and INN's parasitics 0.4 pF, OUT's wires and drains 0.1 pF): zero at p2 = gm6/CL
 M5, M7 and M8 all mirror VPB, so slow mode scales I6 and I10 alike
-gm6 Rz = 3.35 to 4.07 over the four corners and both modes (opcheck runs, wire loads in)} 140 -680 0 0 0.3 0.3 {}
+gm6 Rz = 3.48 to 4.10 over tt, ss_hot and ff_cold in both modes (hand runs of an .op deck, wire loads in)} 140 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -160 0 0 {name=CC model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -190 0 0 {name=l1 lab=NZ}
 C {lab_pin.sym} 300 -130 0 0 {name=l2 lab=OUT}
 T {Cc: cap_cmim 18.5u x 18.5u, 0.52 pF at tt
 GBW = gm1/(2 pi Cc) ~ 67 MHz tt; slew I5/Cc ~ 97 V/us fast
-The reset phase (feedback factor ~1) sets it: 17.5u gave 62 deg at ff_cold fast, 18.5u gives 63.6
+The reset phase (feedback factor ~1) sets it: 18.5u leaves 64 deg at ff_cold fast, the worst corner
 Top plate (PLUS) on NZ; bottom plate, the larger substrate parasitic, on OUT} 430 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 240 0 0 {name=MZ l=1u w=5.82u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 240 0 0 {name=MZ l=1u w=5.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 240 0 0 {name=l3 lab=VGZ}
 C {lab_pin.sym} 320 210 0 1 {name=l4 lab=NZ}
 C {lab_pin.sym} 320 270 0 1 {name=l5 lab=N1}
 C {lab_pin.sym} 320 240 0 1 {name=l6 lab=VSS}
-T {Mz nulling device, triode (VDS ~0): W=5.82u L=1u
-(W/L)z = 5.82 x (W/L)10 with I10 = I6/12 -> Rz = 3.75/gm6 at tt fast
-Rz 3.95 kOhm fast, 9.6 kOhm slow at tt
+T {Mz nulling device, triode (VDS ~0): W=5.6u L=1u
+(W/L)z = 5.6 x (W/L)10 with I10 = I6/12 -> Rz = 3.9/gm6 at tt fast
+Rz 4.1 kOhm fast, 10.0 kOhm slow at tt
 Gate area 5.8 um2 keeps its channel capacitance on N1 small (p3 = 1/(Rz C1) high)} 430 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -160 0 0 {name=M8 l=1u w=5.83u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -160 0 0 {name=l7 lab=VPB}

@@ -16,15 +16,16 @@ The crossings are the following corners of the crossing configuration (bench/cro
 ## 2. Rows at the crossings
 
 Each row was judged by signoff sim against the specification's limit at each crossing, worst over the modes that the row names.
-Rows that the specification holds at fewer corners, dc_gain (ss_hot), are judged here with the same limit at every crossing.
+Rows that the specification holds at fewer corners, dc_gain (ss_hot), settle_fast_tt (tt), are judged here with the same limit at every crossing.
 
 | row | limit | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|
-| settle_fast | at most 400 ns | 248.771 ns, met on the schematic | 186.125 ns, met on the schematic | 190.729 ns, met on the schematic | 234.181 ns, met on the schematic |
-| settle_slow | at most 1600 ns | 557.281 ns, met on the schematic | 393.235 ns, met on the schematic | 401.981 ns, met on the schematic | 516.537 ns, met on the schematic |
-| phase_margin | at least 55 deg | 70.5 deg, met on the schematic | 64.99 deg, met on the schematic | 64.83 deg, met on the schematic | 71.1 deg, met on the schematic |
-| dc_gain | at least 66 dB | 87.84165 dB, met on the schematic | 83.76606 dB, met on the schematic | 84.68543 dB, met on the schematic | 87.20773 dB, met on the schematic |
-| bias_startup | at most 150 us | 82.39 us, met on the schematic | 65.85 us, met on the schematic | 69.51 us, met on the schematic | 73.6 us, met on the schematic |
+| settle_fast | at most 400 ns | 153.252 ns, met on the schematic | 116.768 ns, met on the schematic | 118.832 ns, met on the schematic | 146.543 ns, met on the schematic |
+| settle_slow | at most 1600 ns | 429.229 ns, met on the schematic | 242.233 ns, met on the schematic | 264.62 ns, met on the schematic | 376.92 ns, met on the schematic |
+| phase_margin | at least 55 deg | 70.57 deg, met on the schematic | 59.76 deg, met on the schematic | 60.52 deg, met on the schematic | 70.42 deg, met on the schematic |
+| dc_gain | at least 66 dB | 83.19876 dB, met on the schematic | 75.41433 dB, met on the schematic | 78.45857 dB, met on the schematic | 81.99214 dB, met on the schematic |
+| bias_startup | at most 150 us | 82.37 us, met on the schematic | 64.76 us, met on the schematic | 68.21 us, met on the schematic | 73.32 us, met on the schematic |
+| settle_fast_tt | at most 400 ns | 153.252 ns, met on the schematic | 116.768 ns, met on the schematic | 118.832 ns, met on the schematic | 146.543 ns, met on the schematic |
 
 ## 3. Failures
 
@@ -35,36 +36,36 @@ Every row that ran was met at every crossing, and every bench printed its figure
 Each line is one bench at one crossing and mode, as signoff sim printed it, in the rows' units.
 
 ```
-settle ss_cold fast=1: v_reset=0.9994, v_held=0.99833, pedestal_mv=-1.0691, t_rise_ns=248.72, t_fall_ns=248.77, t_settle_ns=248.77
-settle ss_cold fast=0: v_reset=0.99971, v_held=0.99838, pedestal_mv=-1.3388, t_rise_ns=557.28, t_fall_ns=552.63, t_settle_ns=557.28
-stab ss_cold fast=0: pm_amp_deg=94.22, pm_rst_deg=70.5, pm_deg=70.5, fc_mhz=9.156, gm_db=38.71
-stab ss_cold fast=1: pm_amp_deg=103.99, pm_rst_deg=74.79, pm_deg=74.79, fc_mhz=22.821, gm_db=30.76
-olgain ss_cold fast=0: a0=29535, f_unity=1.1439e+07, a0_db=89.407, gbw_mhz=11.439
-olgain ss_cold fast=1: a0=24665, f_unity=2.9288e+07, a0_db=87.842, gbw_mhz=29.288
-startup ss_cold fast=0: t_ramp_us=82.33, t_held_us=1.9, t_start_us=82.33
-startup ss_cold fast=1: t_ramp_us=82.39, t_held_us=1.75, t_start_us=82.39
-settle ff_hot_low fast=1: v_reset=0.99886, v_held=0.9974, pedestal_mv=-1.4553, t_rise_ns=186.12, t_fall_ns=186.12, t_settle_ns=186.12
-settle ff_hot_low fast=0: v_reset=0.9995, v_held=0.99728, pedestal_mv=-2.2163, t_rise_ns=393.24, t_fall_ns=392.35, t_settle_ns=393.24
-stab ff_hot_low fast=0: pm_amp_deg=93.35, pm_rst_deg=64.99, pm_deg=64.99, fc_mhz=12.015, gm_db=36.6
-stab ff_hot_low fast=1: pm_amp_deg=103.74, pm_rst_deg=69.4, pm_deg=69.4, fc_mhz=29.547, gm_db=29.66
-olgain ff_hot_low fast=0: a0=22135, f_unity=1.5178e+07, a0_db=86.901, gbw_mhz=15.178
-olgain ff_hot_low fast=1: a0=15428, f_unity=3.8498e+07, a0_db=83.766, gbw_mhz=38.498
-startup ff_hot_low fast=0: t_ramp_us=59.52, t_held_us=0.41, t_start_us=59.52
-startup ff_hot_low fast=1: t_ramp_us=65.85, t_held_us=0.24, t_start_us=65.85
-settle ss_hot_bcs fast=1: v_reset=0.99888, v_held=0.99767, pedestal_mv=-1.2119, t_rise_ns=190.63, t_fall_ns=190.73, t_settle_ns=190.73
-settle ss_hot_bcs fast=0: v_reset=0.99952, v_held=0.9977, pedestal_mv=-1.8197, t_rise_ns=401.98, t_fall_ns=401.5, t_settle_ns=401.98
-stab ss_hot_bcs fast=0: pm_amp_deg=93.36, pm_rst_deg=64.83, pm_deg=64.83, fc_mhz=11.624, gm_db=38.44
-stab ss_hot_bcs fast=1: pm_amp_deg=103.49, pm_rst_deg=69.55, pm_deg=69.55, fc_mhz=27.97, gm_db=31.15
-olgain ss_hot_bcs fast=0: a0=24161, f_unity=1.4845e+07, a0_db=87.662, gbw_mhz=14.845
-olgain ss_hot_bcs fast=1: a0=17150, f_unity=3.7389e+07, a0_db=84.685, gbw_mhz=37.389
-startup ss_hot_bcs fast=0: t_ramp_us=61.76, t_held_us=0.56, t_start_us=61.76
-startup ss_hot_bcs fast=1: t_ramp_us=69.51, t_held_us=0.33, t_start_us=69.51
-settle ff_cold_wcs fast=1: v_reset=0.99936, v_held=0.99752, pedestal_mv=-1.8392, t_rise_ns=234.18, t_fall_ns=234.07, t_settle_ns=234.18
-settle ff_cold_wcs fast=0: v_reset=0.99968, v_held=0.99687, pedestal_mv=-2.8151, t_rise_ns=516.54, t_fall_ns=511.23, t_settle_ns=516.54
-stab ff_cold_wcs fast=0: pm_amp_deg=94.58, pm_rst_deg=71.1, pm_deg=71.1, fc_mhz=10.053, gm_db=35.68
-stab ff_cold_wcs fast=1: pm_amp_deg=105.11, pm_rst_deg=75.2, pm_deg=75.2, fc_mhz=25.619, gm_db=29.22
-olgain ff_cold_wcs fast=0: a0=27479, f_unity=1.2416e+07, a0_db=88.78, gbw_mhz=12.416
-olgain ff_cold_wcs fast=1: a0=22929, f_unity=3.1634e+07, a0_db=87.208, gbw_mhz=31.634
-startup ff_cold_wcs fast=0: t_ramp_us=72.72, t_held_us=0.69, t_start_us=72.72
-startup ff_cold_wcs fast=1: t_ramp_us=73.6, t_held_us=0.37, t_start_us=73.6
+settle ss_cold fast=1: t_rise_ns=138.74, t_fall_ns=153.25, t_settle_ns=153.25
+settle ss_cold fast=0: t_rise_ns=429.23, t_fall_ns=282.06, t_settle_ns=429.23
+stab ss_cold fast=0: pm_amp_deg=99.99, pm_rst_deg=70.57, pm_deg=70.57, fc_mhz=16.789, gm_db=26
+stab ss_cold fast=1: pm_amp_deg=117.82, pm_rst_deg=74.7, pm_deg=74.7, fc_mhz=47.807, gm_db=20.75
+olgain ss_cold fast=0: a0=17259, f_unity=2.4466e+07, a0_db=84.74, gbw_mhz=24.466
+olgain ss_cold fast=1: a0=14452, f_unity=6.224e+07, a0_db=83.199, gbw_mhz=62.24
+startup ss_cold fast=0: t_ramp_us=82.25, t_held_us=1.74, t_start_us=82.25
+startup ss_cold fast=1: t_ramp_us=82.37, t_held_us=1.73, t_start_us=82.37
+settle ff_hot_low fast=1: t_rise_ns=115.41, t_fall_ns=116.77, t_settle_ns=116.77
+settle ff_hot_low fast=0: t_rise_ns=242.23, t_fall_ns=200.04, t_settle_ns=242.23
+stab ff_hot_low fast=0: pm_amp_deg=96.34, pm_rst_deg=59.76, pm_deg=59.76, fc_mhz=20.579, gm_db=25.05
+stab ff_hot_low fast=1: pm_amp_deg=110.6, pm_rst_deg=62.35, pm_deg=62.35, fc_mhz=55.776, gm_db=20.46
+olgain ff_hot_low fast=0: a0=11357, f_unity=2.8427e+07, a0_db=81.105, gbw_mhz=28.427
+olgain ff_hot_low fast=1: a0=5898.2, f_unity=7.0848e+07, a0_db=75.414, gbw_mhz=70.848
+startup ff_hot_low fast=0: t_ramp_us=59.15, t_held_us=0.36, t_start_us=59.15
+startup ff_hot_low fast=1: t_ramp_us=64.76, t_held_us=0.22, t_start_us=64.76
+settle ss_hot_bcs fast=1: t_rise_ns=117.22, t_fall_ns=118.83, t_settle_ns=118.83
+settle ss_hot_bcs fast=0: t_rise_ns=264.62, t_fall_ns=205.19, t_settle_ns=264.62
+stab ss_hot_bcs fast=0: pm_amp_deg=96.66, pm_rst_deg=60.52, pm_deg=60.52, fc_mhz=20.001, gm_db=25.29
+stab ss_hot_bcs fast=1: pm_amp_deg=111.34, pm_rst_deg=63.91, pm_deg=63.91, fc_mhz=53.278, gm_db=21.72
+olgain ss_hot_bcs fast=0: a0=13587, f_unity=2.8167e+07, a0_db=82.662, gbw_mhz=28.167
+olgain ss_hot_bcs fast=1: a0=8373.9, f_unity=6.9822e+07, a0_db=78.459, gbw_mhz=69.822
+startup ss_hot_bcs fast=0: t_ramp_us=61.23, t_held_us=0.51, t_start_us=61.23
+startup ss_hot_bcs fast=1: t_ramp_us=68.21, t_held_us=0.32, t_start_us=68.21
+settle ff_cold_wcs fast=1: t_rise_ns=137.83, t_fall_ns=146.54, t_settle_ns=146.54
+settle ff_cold_wcs fast=0: t_rise_ns=376.92, t_fall_ns=262.77, t_settle_ns=376.92
+stab ff_cold_wcs fast=0: pm_amp_deg=100.52, pm_rst_deg=70.42, pm_deg=70.42, fc_mhz=18.532, gm_db=24.51
+stab ff_cold_wcs fast=1: pm_amp_deg=117.69, pm_rst_deg=73.07, pm_deg=73.07, fc_mhz=53.672, gm_db=20.37
+olgain ff_cold_wcs fast=0: a0=15335, f_unity=2.605e+07, a0_db=83.714, gbw_mhz=26.05
+olgain ff_cold_wcs fast=1: a0=12578, f_unity=6.6414e+07, a0_db=81.992, gbw_mhz=66.414
+startup ff_cold_wcs fast=0: t_ramp_us=71.66, t_held_us=0.64, t_start_us=71.66
+startup ff_cold_wcs fast=1: t_ramp_us=73.32, t_held_us=0.34, t_start_us=73.32
 ```

@@ -1,23 +1,157 @@
-AALCA: cases from the second review of the plan
-================================================
+..
+   ---------------------------------------------------------------------------
+   design_review.rst: AALCA's design review table
+   ---------------------------------------------------------------------------
 
-The second review read the plan and the specification; nothing was simulated for it. Each case below held
-for the plan as it stood, and is entered here in the project's words with what the project did about it.
-The first review's findings (DR1 to DR11) and their tests are in the project's review table.
+AALCA design review
+===================
 
-Case 1: the model's settling error has no sign
-----------------------------------------------
+1. Findings
+-----------
+
+AALCA's plan was reviewed before any circuit existed (findings DR1 to DR11), read again against the
+specification (R2-1), and the first cut was reviewed once it had landed (RV1 to RV5). The table below holds
+every finding with its failing case, its severity, the fix or the reason for none, the test or run that
+covers it, and its status. "Built" means that the test or run exists and runs in ``make check``; the
+figures of the rows are in the README's results table, with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - status
+   * - DR1
+     - Tian's probe at the op-amp's own output pin opens the Miller loop too, so a 45 deg reset-phase loop
+       reads as a pass; a wrapped phase can print 350 deg
+     - serious
+     - aalca_amp keeps OA and VOUT apart and the stab bench probes between them in both phases; the phase
+       margin comes from continuous phase, with one 0 dB crossing and over 40 dB of loop gain at low
+       frequency asserted
+     - tests/test_stab_measure.py: the bench's own control section on a two-pole macromodel of 45.0 deg
+       reads 45 +- 2; a case where the reset phase is the worse one
+     - built
+   * - DR2
+     - noise divided by the midband gain reads about 1.3 times lower than the input-referred figure
+     - serious
+     - the judged figures integrate ngspice's input-referred density; the output over 4 is printed as
+       information only
+     - tests/test_noise_measure.py: a known 10 kOhm resistor reads sqrt(4kTRB) in both bands
+     - built
+   * - DR3
+     - the model's seeded noise crosses the 1 mV band, so its settling time and error jump at random
+     - serious
+     - the model bench compares settling with the noise off; a separate seeded run exercises the noise
+     - the model bench
+     - not built yet (open list, key model)
+   * - DR4
+     - "within 10% of its final value" passes a dead bias, and a supply ramp can start a core that has no
+       start-up leg
+     - serious
+     - the worse of a 100 us ramp and a start held at zero current by .ic; a final current under half the
+       design current scores the run's length
+     - bias_startup at every corner and mode; the planted fault no_startup.patch must fail it
+     - built
+   * - DR5
+     - the settling measurement passes an output that never made the step
+     - serious
+     - step size within 2%, start level at rest and an output that leaves the band, else the hold length
+     - tests/test_settling.py: known exponential, worst of two in both orders, flat, 0.75 V and clipped
+       steps, missing and truncated records
+     - built
+   * - DR6
+     - an offset printed in volts passes a 3 mV limit 1000 times too easily
+     - serious
+     - the offset bench prints mV
+     - tests/test_offset_units.py: a 10 mV source at INP reads 10.0 +- 0.2 mV more
+     - built
+   * - DR7
+     - MODE changed while RST is low shifts VOUT until the next reset; changed during reset, VPB needs time
+       to settle
+     - moderate
+     - MODE changes only while RST is high. The mode bench measured the shift of a change with RST low at
+       35 to 51 mV on the first cut, three times the review's estimate, so the rule is binding
+     - the mode bench and the stretch row mode_change_reset (at most 1 us) at every corner, both directions
+     - built
+   * - DR8
+     - the phase-margin plan left out the mirror's pole and zero, the switch divider and p3
+     - serious
+     - every lag counted; phase margin run in both phases and both modes
+     - phase_margin at every corner, both modes; pm_amp_deg and pm_rst_deg printed
+     - built
+   * - DR9
+     - the reset PMOS is off at 1.0 V, so the NMOS alone sets Ron, and widening it raises the pedestal
+     - moderate
+     - NMOS sized for Ron <= 1.5 kOhm at every corner (worst at ss_hot, not ss_cold), half-size dummy
+     - the pedestal bench at reltol 1e-5 and the row reset_pedestal (at most 15 mV) at every corner, both
+       modes; the reset phase of stab at every corner
+     - built
+   * - DR10
+     - the supply-rejection bench with RST low has no DC path at INN
+     - moderate
+     - 100 GOhm, noiseless, across Cf
+     - the psrr bench prints vout_dc_v beside psrr_db
+     - built
+   * - DR11
+     - the kit's hv PMOS flicker is not lower than its NMOS flicker
+     - minor
+     - the pair's area sized for 1/f; the noise bench lists its largest contributors
+     - noise bench contributors
+     - built
+   * - R2-1
+     - the model's settling error has no sign, so a model that is too fast passes
+     - serious
+     - settle_err_pct = 100 abs(t_model - t_xtor) / t_xtor
+     - the model bench with a too-fast and a too-slow test case, both above 15
+     - not built yet (open list, key model)
+   * - RV1
+     - no leaf carries a wire load, the pair's NWell or the MIM bottom plates; 10 to 80 fF a net took the
+       worst reset-phase margin from 64.7 to 62.9 deg
+     - serious
+     - commented wire-load capacitors in every leaf, from route length at 0.15 fF/um, the pair's NWell and
+       the MIM bottom plates; a drawn cell drops its own once its extraction is simulated
+     - every row rerun with them (``make check``, ``make sweep``)
+     - built
+   * - RV2
+     - bench/startup.py crashes on a late start, and a cut record prints a figure; the loop-gain and noise
+       scripts take garbled tables
+     - serious
+     - a late start scores the run's length; a record short of the deck's stop time, and any garbled table,
+       is an error
+     - tests/test_startup.py, tests/test_stab_measure.py, tests/test_noise_measure.py with cases under
+       tests/cases
+     - built
+   * - RV3
+     - the reset pedestal moves by a third between reltol 1e-3 and 1e-5
+     - minor
+     - the pedestal comes from its own bench at reltol 1e-5 and vntol 1e-8
+     - reset_pedestal at every corner, both modes
+     - built
+   * - RV4
+     - the review is kept as prose in two files, without severity or fix
+     - minor
+     - this one table
+     - this table
+     - built
+   * - RV5
+     - the corner crossings were never run
+     - minor
+     - ``make crossings`` runs each block's shortest bench at slow and cold, fast and hot at 3.0 V, and
+       the passives against the transistors, and records the result
+     - the crossings record, "AALCA: each block's shortest bench at the corner crossings" (every row met;
+       least phase margin 59.8 deg, ff at 85 C and 3.0 V, slow mode)
+     - built
+
+2. Second review, case R2-1
+---------------------------
 
 The specification asks the real-number model's fast-mode settling time to agree with the extracted
-transistors within 15%, either way. The plan only says that the model bench prints the error in percent,
-and the locked row has a maximum of 15 and no minimum. With the usual signed error,
-100 (t_model - t_xtor) / t_xtor, a model that settles in 200 ns against 300 ns of transistors reads -33%
-and passes (the review's worked example, not a simulation). That is the likely direction of error, since the two-pole model leaves out the mirror's
-pole-zero pair and the input pair's gradual limiting, both of which lengthen the transistors' settling.
-
-Rule for the model bench (not built yet, step 3): ``settle_err_pct = 100 |t_model_ns - t_xtor_ns| / t_xtor_ns``,
-so that both directions count against the 15% limit. The model bench's tests get one case with the model
-too fast and one with it too slow, and both must read above 15.
-
-Status: not built yet. The case stands on the open list (signoff/pending, key ``model``) until the model
-bench exists with those two tests.
+transistors within 15%, either way, and the locked row has a maximum of 15 and no minimum. With the usual
+signed error, 100 (t_model - t_xtor) / t_xtor, a model that settles in 200 ns against 300 ns of transistors
+reads -33% and passes (the review's worked example, not a simulation). That is the likely direction of
+error, since a two-pole model leaves out the mirror's pole-zero pair and the input pair's gradual limiting,
+both of which lengthen the transistors' settling. The model bench will print the magnitude of the error.

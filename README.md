@@ -26,10 +26,10 @@ capture. Four blocks, each an xschem schematic under design/, joined in design/a
 - **aalca_bias** (VDD VSS MODE VPB): constant-gm NMOS beta-multiplier (K = 4, rppd), a start-up leg, four
   2.5 uA output legs of which MODE low switches three off, into the PMOS diode that sets VPB (10 uA fast,
   2.5 uA slow), decoupled to VDD.
-- **aalca_ota** (VDD VSS INP INN OUT N1 VPB): PMOS input pair 72u/1u with its own well, NMOS mirror, NMOS
-  common-source second stage; tail 50 uA and second stage 120 uA in fast mode.
-- **aalca_comp** (VDD VSS N1 OUT VPB): Cc = 1.2 pF cap_cmim in series with the triode nulling device Mz,
-  whose gate a replica holds at Rz = (1/gm6)(1 + CL/Cc) in both modes.
+- **aalca_ota** (VDD VSS INP INN OUT N1 VPB): PMOS input pair 60u/1u with its own well, NMOS mirror, NMOS
+  common-source second stage; tail 50 uA and second stage 70 uA in fast mode.
+- **aalca_comp** (VDD VSS N1 OUT VPB): Cc = 0.52 pF cap_cmim in series with the triode nulling device Mz,
+  whose gate a replica holds at Rz = (1/gm6)(1 + CL/Cc) in both modes (CL = 1.5 pF, the amplify-phase load).
 - **aalca_fb** (VDD VSS VIN INN OUT RST): Cin = 4 and Cf = 1 units of 0.5 pF cap_cmim, the reset
   transmission gate (its NMOS conducts alone at the 1.0 V reset level) with a half-size dummy, RST to RSTB
   inverter.
@@ -41,28 +41,45 @@ the noise figures.
 
 ## Results
 
-From `make check` on 2026-12-25 (signoff's spec/table.md of that run; every block simulated from its
-schematic: nothing is drawn or extracted yet, so no row is signed off on the extracted core). Worst value
-over the specification's corners tt, ss_hot, ss_cold, ff_cold and the row's modes.
+From `bash .ci/run` (`make check`) on a clean clone, 2026-12-25: signoff's spec/table.md of that run. Every
+block is simulated from its schematic, and every leaf carries its estimated wire loads (route, the pair's
+NWell, the MIM bottom plates); nothing is drawn or extracted yet, so no row is signed off on the extracted
+core. Worst value over the specification's corners tt, ss_hot, ss_cold, ff_cold and the row's modes.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| settle_fast: 0.1% settling, fast mode | <= 400 ns | 266.5 ns | ss_hot | met on the schematic |
-| settle_slow: 0.1% settling, slow mode | <= 1600 ns | 600.4 ns | ss_hot | met on the schematic |
-| phase_margin, worse of amplify and reset phases, both modes | >= 55 deg | 67.8 deg | ff_cold, slow | met on the schematic |
-| dc_gain, open loop | >= 66 dB | 85.6 dB | ss_hot, fast | met on the schematic |
-| noise_fast, input-referred 1 kHz-10 MHz (an estimate: reset kT/C omitted) | <= 100 uV | 68.8 uV | ss_hot | met on the schematic |
-| offset_sigma, 30 fixed-seed mismatch samples | <= 3 mV | 1.49 mV | tt | met on the schematic |
-| idd_fast, supply current with bias | <= 300 uA | 201.9 uA | tt | met on the schematic |
+| settle_fast: 0.1% settling, fast mode | <= 400 ns | 160.1 ns | ss_hot | met on the schematic |
+| settle_slow: 0.1% settling, slow mode | <= 1600 ns | 429.2 ns | ss_cold | met on the schematic |
+| phase_margin, worse of amplify and reset phases, both modes | >= 55 deg | 64.1 deg | ff_cold, fast, reset phase | met on the schematic |
+| dc_gain, open loop | >= 66 dB | 79.9 dB | ss_hot, fast | met on the schematic |
+| noise_fast, input-referred 1 kHz-10 MHz (an estimate: reset kT/C omitted) | <= 100 uV | 68.6 uV | ss_hot | met on the schematic |
+| offset_sigma, 30 fixed-seed mismatch samples | <= 3 mV | 1.62 mV | tt | met on the schematic |
+| idd_fast, supply current with bias | <= 300 uA | 147.5 uA | tt | met on the schematic |
 | bias_startup, worse of ramp and zero-current start | <= 150 us | 82.4 us | ss_cold, fast | met on the schematic |
 | model_settle, model against transistors | <= 15 % | none | | not built yet (open) |
-| psrr_100k (stretch) | >= 40 dB | 50.1 dB | ff_cold | met on the schematic |
-| noise_slow, 1 kHz-2.5 MHz (stretch; an estimate) | <= 150 uV | 53.3 uV | ss_hot | met on the schematic |
+| psrr_100k (stretch) | >= 40 dB | 50.2 dB | ff_cold | met on the schematic |
+| noise_slow, 1 kHz-2.5 MHz (stretch; an estimate) | <= 150 uV | 53.6 uV | ss_hot | met on the schematic |
+
+The project's own rows and goal, from the same run:
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| settle_fast_tt, the figure of merit's settling time | <= 400 ns | 133.2 ns | tt | met on the schematic |
+| settle_charge_pc, t_settle_fast x idd_fast at tt (goal) | <= 22 pC | 19.7 pC | tt | met (43.2 pC in the first cut) |
+| settle_fast_mismatch, 10 fixed-seed samples, each | <= 400 ns | 138.2 ns | tt | met on the schematic |
+| reset_pedestal, magnitude | <= 15 mV | 3.31 mV | ff_cold, slow | met on the schematic |
+| mode_change_reset (stretch), reset needed after a MODE change | <= 1 us | 0.21 us | ss_hot, into slow | met on the schematic |
+
+The planted fault (start-up leg removed) was caught by bias_startup in the same run: 250 us, the run's
+length, at every corner and mode. A MODE change made while RST is low shifts the held output by 33 to 47 mV
+(the mode bench's dv_mode_mv in that run), so MODE must change only while RST is high.
 
 Every bench at every corner in both modes is in the sweep record, "AALCA: every bench at every corner in
-both modes" (`make sweep` on 2026-12-25). What is not met or not built yet is in signoff/pending, which
-`make check` prints: the drawn and extracted core, the real-number model, the mode bench, the planted
-faults and the datasheet.
+both modes" (`make sweep` on 2026-12-25), and the corner crossings are in "AALCA: each block's shortest
+bench at the corner crossings" (`make crossings` on 2026-12-25): every row met there, with the least phase
+margin 59.8 deg (ff, 3.0 V, 85 C, slow mode). What is not met or not built yet is in signoff/pending, which
+`make check` prints: the drawn and extracted core, the real-number model, two planted faults and the
+datasheet.
 
 ## Use
 
@@ -72,7 +89,8 @@ On a fresh machine with the tools below, these do all the set-up themselves (the
     make check                        # the tests: netlist, pytest, signoff run on each configuration, the open list
 
 Also `make stab MODE=slow` (phase margin by Tian's injection, loop closed at DC), `make noise MODE=fast`
-(input-referred .noise integrated over 1 kHz-10 MHz) and `make sweep`. MODE is fast or slow; CORNER is one
+(input-referred .noise integrated over 1 kHz-10 MHz), `make mode MODE=fast` (the mode bench: reset time
+needed after a change into that mode) and `make sweep`. MODE is fast or slow; CORNER is one
 of tt, ss_hot, ss_cold, ff_cold; anything else stops with a message naming the valid values. `make layout`,
 `pex`, `model-check` and `datasheet` are not built yet and say so.
 
@@ -83,12 +101,12 @@ limits, and doc/crossings.md records the figures, misses and failed benches with
 is not part of `make check`, and the target fails when anything there failed.
 
 Measured on this machine (8 cores), 2026-12-25: `make sim MODE=fast CORNER=tt` took 5.2 s of wall time
-(netlists already made) and `make check` 20.4 s from a clean build folder.
+(netlists already made), and `bash .ci/run` on a clean clone 52.6 s.
 
 ## Tools it needs
 
 ngspice (45), xschem (3.4.7) with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, GNU
-make, and **signoff**, the project's sign-off command (`signoff help`). `make check` runs `signoff run` on
+make, patch (the planted faults), and **signoff**, the project's sign-off command (`signoff help`). `make check` runs `signoff run` on
 each configuration in signoff/; only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 everything that failed is on the open list (signoff/pending), and is not a sign-off.
 
@@ -96,4 +114,4 @@ everything that failed is on the open list (signoff/pending), and is not a sign-
 
 design/ (leaves and aalca.spice), bench/ (ngspice decks and their Python post steps), signoff/ (aalca.toml,
 the locked aalca.limits.toml, the open list), tests/ (pytest; cases/ holds the project's own test inputs, faults/ the planted faults),
-doc/ (review table, second-review notes, design notes), .ci/run (CI: installs what it uses, runs make check).
+doc/ (the design review table, design notes, the sweep and crossings records), .ci/run (CI: installs what it uses, runs make check).

@@ -117,7 +117,7 @@ read 214.4 ns and 201.9 uA at tt (43.3 pC) and 66.4 deg at ss_hot slow.
 - Cause: with the feedback factor near 1 the reset loop now crosses at 45 to 60 MHz, where the NMOS
   mirror's pole-zero pair (8u/3u, 24 um2 of gate each) and p3 = 1/(Rz C1) cost most. Rz grows as Cc
   shrinks, and M6's 38 um2 of gate (48u/0.8u) sat on N1.
-- Fix: M6 at 30u/0.5u (2.6x less gate on N1, +7 deg) and a smaller mirror (+3 to +5 deg). M6's
+- Fix: M6 at 30u/0.5u (2.6x less gate on N1, +7 deg) and a smaller mirror, 5.3u/2u (+5 deg). M6's
   0.5 um length still leaves 79.9 dB of open-loop gain at ss_hot against the specification's 66 dB.
 
 ### The small mirror and a short pair broke the offset target (aalca_ota)
@@ -130,7 +130,7 @@ read 214.4 ns and 201.9 uA at tt (43.3 pC) and 66.4 deg at ss_hot slow.
   0.52 pF (18.5u) for the 3 deg that the larger devices cost.
 
 ### The second stage's current bought no settling (aalca_ota)
-- Failed: at Cc 0.39 pF, 120, 100 and 85 uA in M6 settled alike (106.4 to 106.6 ns at tt).
+- Failed: at Cc 0.34 pF (15u), 120, 100 and 85 uA in M6 settled alike (106.4 to 106.6 ns at tt).
 - Cause: the settling is set by the amplify-phase loop (feedback factor 0.18) behind the 5 kOhm x Cin =
   10 ns source pole, and the output slews little; the zero tracks 1/gm6, so p2 is cancelled at any current.
 - Fix: the gain goes to current as well as to speed. M6 and M7 run at 70 uA (M7 70u, ng 10), the replica
@@ -138,6 +138,15 @@ read 214.4 ns and 201.9 uA at tt (43.3 pC) and 66.4 deg at ss_hot slow.
   Speed beyond about 110 ns would cost phase margin steeply, because the source pole alone needs about
   75 ns to reach 0.1%.
 
-The sizes that landed read, in hand runs: 133.2 ns and 147.5 uA at tt (19.6 pC), phase margin 63.6 deg at
-worst (ff_cold fast, reset phase), 68.6 uV of noise at ss_hot, 1.62 mV offset sigma. The sign-off run's
-figures are in the README.
+### The hot crossings had least phase margin (aalca_comp)
+- Failed: at the corner crossings, ff and ss transistors at 85 C and 3.0 V with bcs passives left 58.9 and
+  59.6 deg in slow mode, under the 60 deg kept for extraction, with Mz sized for CL = 1.4 pF (hand runs).
+- Cause: CL = 1.4 pF, the plan's amplify-phase load, leaves out what the wire loads and the drains of M6
+  and M7 add at OUT, so the zero sat above p2.
+- Fix: Mz 5.6u for CL = 1.5 pF (gm6 Rz 3.9 at tt fast): +1 deg everywhere, 59.8 and 60.5 deg at those
+  crossings (`make crossings` on 2026-12-25), no settling cost. Both crossings still meet the
+  specification's 55 deg.
+
+The sizes that landed read, in the CI run of 2026-12-25 (`bash .ci/run` on a clean clone): 133.2 ns and
+147.5 uA at tt (19.7 pC), phase margin 64.1 deg at worst (ff_cold fast, reset phase), 68.6 uV of noise at
+ss_hot and 1.62 mV offset sigma.

@@ -9,6 +9,8 @@ import sys
 
 import numpy as np
 
+from wrdata import TableError, read_table
+
 # ---------------------------------------------------------------------------
 # Limits of a valid record
 # ---------------------------------------------------------------------------
@@ -21,7 +23,6 @@ REST_TOL    = 0.050   # and holds within 50 mV of the reset level before it, in 
 MODE_TOL    = 0.10    # the reference's MODE stays within 10% of the supply of its level
 SETTLE_S    = {1: 400e-9, 0: 1.6e-6}   # the specification's settling limits, new mode
 
-NUMBER = re.compile(r"^-?\d\.\d+e[+-]\d+$")
 FIXED = ("time", "v(vsrc)", "v(rstref)", "v(moderef)", "v(voutref)", "v(modemid)", "v(voutmid)")
 
 
@@ -36,30 +37,15 @@ def read_record(path):
     """Columns of a wrdata file by name; raise RecordError if missing, garbled or cut."""
     try:
         with open(path, encoding="ascii") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise RecordError(f"{path} is not a text file") from None
-    if not text.strip():
-        raise RecordError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise RecordError(f"{path} is truncated: its last line has no line end")
-    lines = text[:-1].split("\n")
-    names = [name.lower() for name in lines[0].split()]
-    if names[: len(FIXED)] != list(FIXED):
-        raise RecordError(f"{path}: header {lines[0].strip()!r} does not begin with {' '.join(FIXED)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names) or not all(NUMBER.match(field) for field in fields):
-            raise RecordError(f"{path}: line {number} is not {len(names)} wrdata numbers: {line.strip()[:80]!r}")
-        rows.append([float(field) for field in fields])
-    if len(rows) < 2:
-        raise RecordError(f"{path} holds fewer than two time points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path} holds a value that is not finite")
+            names = [name.lower() for name in handle.readline().split()]
+    except (OSError, UnicodeDecodeError):
+        names = []
+    if names and names[: len(FIXED)] != list(FIXED):
+        raise RecordError(f"{path}: header {' '.join(names)!r} does not begin with {' '.join(FIXED)}")
+    try:
+        data = read_table(path, names or FIXED)
+    except TableError as error:
+        raise RecordError(str(error)) from None
     if np.any(np.diff(data[:, 0]) <= 0):
         raise RecordError(f"{path}: time does not rise from line to line")
     return {name: data[:, index] for index, name in enumerate(names)}

@@ -1,3 +1,6 @@
+* ---------------------------------------------------------------------------
+* noise_resistor_stub.spice: stand-in amplifier of known noise
+* ---------------------------------------------------------------------------
 * noise_resistor_stub: a stand-in for aalca whose input-referred noise is known (design review DR2 test)
 * A 10 kOhm resistor (the only noisy element) from VIN to an unloaded node inn, and an ideal gain of -4 to
 * VOUT. The bench's 5 kOhm carries no current, so the input-referred noise at the bench's source is the

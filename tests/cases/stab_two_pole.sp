@@ -1,4 +1,7 @@
 * stab_two_pole: a two-pole op-amp macromodel of known phase margin, wired as the stab bench wires AALCA
+* ---------------------------------------------------------------------------
+* stab_two_pole.sp: two-pole macromodel of known phase margin
+* ---------------------------------------------------------------------------
 * (design review DR1). The test puts the stab bench's own .control section under this netlist, so the
 * bench's probe arithmetic and bench/loopgain.py are what is measured.
 * Macromodel: gm1 = 1 mS into 1 MOhm || C1 (pole 100 Hz), gm2 = 1 mS into R2 || C2 (pole 10 MHz), a unity

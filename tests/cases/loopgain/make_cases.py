@@ -7,11 +7,15 @@
 
 import math
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from garbling import replace_field, drop_field, cut_last_number  # noqa: E402
 
 # three-pole loop gain: 80 dB at DC, crossing near 10 MHz, the second pole setting the margin
 DC_GAIN = 1e4
@@ -51,28 +55,6 @@ def table_text(name, pole2, names=None):
     for row in zip(freq, loop.real, loop.imag):
         lines.append("".join(f"{value: .10e} " for value in row))
     return "\n".join(lines) + "\n"
-
-
-# ---------------------------------------------------------------------------
-# Garbling
-# ---------------------------------------------------------------------------
-
-def replace_field(text, line_number, column, field):
-    lines = text.split("\n")
-    fields = lines[line_number].split()
-    fields[column] = field
-    lines[line_number] = "".join(f"{value:>17s} " for value in fields)
-    return "\n".join(lines)
-
-
-def drop_field(text, line_number):
-    lines = text.split("\n")
-    lines[line_number] = " ".join(lines[line_number].split()[:-1]) + " "
-    return "\n".join(lines)
-
-
-def cut_last_number(text):
-    return text[: text.rindex("e")]
 
 
 # ---------------------------------------------------------------------------

@@ -8,11 +8,15 @@
 
 import math
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from garbling import replace_field, drop_field, cut_last_number  # noqa: E402
 NAMES = ("frequency", "inoise_spectrum", "onoise_spectrum")
 
 # white floor with a 1/f corner, input-referred; the output is four times the input
@@ -67,28 +71,6 @@ def parts_text(flicker_field=None):
         f"onoise_total_m.xdut.mpink_1overf = {flicker_field or f'{pink:.10e}'}",
     ]
     return "\n".join(lines) + "\n"
-
-
-# ---------------------------------------------------------------------------
-# Garbling
-# ---------------------------------------------------------------------------
-
-def replace_field(text, line_number, column, field):
-    lines = text.split("\n")
-    fields = lines[line_number].split()
-    fields[column] = field
-    lines[line_number] = "".join(f"{value:>17s} " for value in fields)
-    return "\n".join(lines)
-
-
-def drop_field(text, line_number):
-    lines = text.split("\n")
-    lines[line_number] = " ".join(lines[line_number].split()[:-1]) + " "
-    return "\n".join(lines)
-
-
-def cut_last_number(text):
-    return text[: text.rindex("e")]
 
 
 # ---------------------------------------------------------------------------

@@ -6,11 +6,15 @@
 # `wrdata startup.dat ia ib` (wr_singlescale, wr_vecnames, numdgt 10). Rerun it after any change here.
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from garbling import replace_field, drop_field  # noqa: E402
 NAMES = ("time", "ia", "ib")
 
 US      = 1e-6
@@ -66,18 +70,8 @@ def cut_at(text, stop_us):
     return "\n".join(kept) + "\n"
 
 
-def replace_field(text, line_number, column, field):
-    lines = text.split("\n")
-    fields = lines[line_number].split()
-    fields[column] = field
-    lines[line_number] = "".join(f"{value:>17s} " for value in fields)
-    return "\n".join(lines)
 
 
-def drop_field(text, line_number):
-    lines = text.split("\n")
-    lines[line_number] = " ".join(lines[line_number].split()[:-1]) + " "
-    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------

@@ -6,7 +6,6 @@
 # stab deck's wrdata (wr_singlescale, wr_vecnames, numdgt 10). Rerun it after any change here.
 
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from garbling import replace_field, drop_field, cut_last_number  # noqa: E402
+from case_tools import replace_field, drop_field, cut_last_number, write_folders  # noqa: E402
 
 # three-pole loop gain: 80 dB at DC, crossing near 10 MHz, the second pole setting the margin
 DC_GAIN = 1e4
@@ -95,14 +94,7 @@ CASES = {name: expected for name, (_, expected) in build().items()}
 
 
 def main():
-    for name, (files, _) in build().items():
-        folder = HERE / name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir()
-        for file, text in files.items():
-            if text is not None:
-                (folder / file).write_text(text, encoding="ascii")
+    write_folders(HERE, build())
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@
 # change here.
 
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from garbling import replace_field, drop_field, cut_last_number  # noqa: E402
+from case_tools import replace_field, drop_field, cut_last_number, write_folders  # noqa: E402
 NAMES = ("frequency", "inoise_spectrum", "onoise_spectrum")
 
 # white floor with a 1/f corner, input-referred; the output is four times the input
@@ -107,14 +106,7 @@ CASES = {name: expected for name, (_, expected) in build().items()}
 
 
 def main():
-    for name, (files, _) in build().items():
-        folder = HERE / name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir()
-        for file, text in files.items():
-            if text is not None:
-                (folder / file).write_text(text, encoding="ascii")
+    write_folders(HERE, build())
 
 
 if __name__ == "__main__":

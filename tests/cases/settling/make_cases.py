@@ -7,11 +7,15 @@
 # Rerun it after any change here.
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from case_tools import write_files  # noqa: E402
 NAMES = ("time", "v(vsrc)", "v(vout)")
 
 # the deck's timeline: holds of four times the 400 ns limit
@@ -172,9 +176,7 @@ CASES = {name: expected for name, (_, expected) in build().items()}
 
 
 def main():
-    for name, (text, _) in build().items():
-        if text is not None:
-            (HERE / name).write_text(text, encoding="ascii")
+    write_files(HERE, build())
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from garbling import replace_field, drop_field  # noqa: E402
+from case_tools import replace_field, drop_field, write_files  # noqa: E402
 NAMES = ("time", "ia", "ib")
 
 US      = 1e-6
@@ -119,9 +119,7 @@ CASES = {name: expected for name, (_, expected) in build().items()}
 
 
 def main():
-    for name, (text, _) in build().items():
-        if text is not None:
-            (HERE / name).write_text(text, encoding="ascii")
+    write_files(HERE, build())
 
 
 if __name__ == "__main__":

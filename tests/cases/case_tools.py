@@ -1,0 +1,46 @@
+# ---------------------------------------------------------------------------
+# case_tools.py: shared helpers of the case generators
+# ---------------------------------------------------------------------------
+
+import shutil
+
+
+# damaged tables
+
+def replace_field(text, line_number, column, field):
+    lines = text.split("\n")
+    fields = lines[line_number].split()
+    fields[column] = field
+    lines[line_number] = "".join(f"{value:>17s} " for value in fields)
+    return "\n".join(lines)
+
+
+def drop_field(text, line_number):
+    lines = text.split("\n")
+    lines[line_number] = " ".join(lines[line_number].split()[:-1]) + " "
+    return "\n".join(lines)
+
+
+def cut_last_number(text):
+    return text[: text.rindex("e")]
+
+
+# writing the cases
+
+def write_files(here, cases):
+    """Each case a file: name -> (text or None for no file, expected)."""
+    for name, (text, _) in cases.items():
+        if text is not None:
+            (here / name).write_text(text, encoding="ascii")
+
+
+def write_folders(here, cases):
+    """Each case a folder: name -> ({file: text or None for no file}, expected)."""
+    for name, (files, _) in cases.items():
+        folder = here / name
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir()
+        for file, text in files.items():
+            if text is not None:
+                (folder / file).write_text(text, encoding="ascii")

@@ -77,8 +77,25 @@ crossings: netlist
 	python3 doc/crossings.py --config bench/crossings.toml --logs build/crossings --benches $(CROSSING_BENCHES) \
 	  --out doc/crossings.md $(CROSSINGS)
 
-layout pex model-check datasheet:
-	@echo "make $@: not built yet (the architecture's steps 2 and 3); see signoff/pending" >&2; exit 1
+# Drawn cells: each layout/CELL.tcl places the kit's generators in Magic and writes build/layout/CELL.gds.
+# Magic leaves a Tcl error in its log and goes on, so the log is read as well as the GDS's presence.
+DRAWN   := aalca_ota aalca_comp aalca_bias
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout; rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@! grep -E -i '^error|invalid command|can.t read|wrong # args' build/layout/$*.log || { echo "make: Magic failed on layout/$*.tcl; see build/layout/$*.log" >&2; exit 1; }
+	@test -s $@ || { echo "make: Magic wrote no $@; see build/layout/$*.log" >&2; exit 1; }
+
+# C-only extraction of each drawn cell into build/extracted/CELL.spice, by its own configuration.
+pex: layout netlist
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+model-check datasheet:
+	@echo "make $@: not built yet (the architecture's step 4); see signoff/pending" >&2; exit 1
 
 # The test command: netlist from source, the project's tests, every sign-off configuration whole, the open list.
 check: netlist

@@ -56,15 +56,6 @@ C {lab_pin.sym} 1420 440 0 1 {name=l18 lab=VSS}
 T {M11 = one 2.5u/0.5u finger of M6 (M6: 12 of them at 70 uA)
 5.83 uA -> M6's current density, so V(VRS) = VGS6 = V(N1)} 1530 400 0 0 0.25 0.25 {}
 T {WIRE LOADS (estimates until the cell is drawn; route 0.15 fF/um, MIM bottom plate 7.1 aF/um2 and 27.5 aF/um of edge)} 140 620 0 0 0.3 0.3 {}
-C {capa.sym} 300 750 0 0 {name=CW1 m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 720 0 0 {name=l19 lab=NZ}
-C {lab_pin.sym} 300 780 0 0 {name=l20 lab=VSS}
 T {CW1 NZ: 40 um from Cc's top plate to Mz} 340 730 0 0 0.25 0.25 {}
-C {capa.sym} 300 900 0 0 {name=CW2 m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 870 0 0 {name=l21 lab=VGZ}
-C {lab_pin.sym} 300 930 0 0 {name=l22 lab=VSS}
 T {CW2 VGZ: 40 um from the replica to Mz's gate} 340 880 0 0 0.25 0.25 {}
-C {capa.sym} 300 1050 0 0 {name=CW3 m=1 value=4.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 1020 0 0 {name=l23 lab=OUT}
-C {lab_pin.sym} 300 1080 0 0 {name=l24 lab=VSS}
 T {CW3 OUT: Cc's bottom plate, 342 um2 (2.4 fF) and 74 um of edge (2.0 fF)} 340 1030 0 0 0.25 0.25 {}

@@ -55,7 +55,4 @@ C {lab_pin.sym} 1420 470 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 1420 440 0 1 {name=l18 lab=VSS}
 T {M11 = one 2.5u/0.5u finger of M6 (M6: 12 of them at 70 uA)
 5.83 uA -> M6's current density, so V(VRS) = VGS6 = V(N1)} 1530 400 0 0 0.25 0.25 {}
-T {WIRE LOADS (estimates until the cell is drawn; route 0.15 fF/um, MIM bottom plate 7.1 aF/um2 and 27.5 aF/um of edge)} 140 620 0 0 0.3 0.3 {}
-T {CW1 NZ: 40 um from Cc's top plate to Mz} 340 730 0 0 0.25 0.25 {}
-T {CW2 VGZ: 40 um from the replica to Mz's gate} 340 880 0 0 0.25 0.25 {}
-T {CW3 OUT: Cc's bottom plate, 342 um2 (2.4 fF) and 74 um of edge (2.0 fF)} 340 1030 0 0 0.25 0.25 {}
+T {WIRING: the drawn cell's C-only extraction replaces the wire-load estimates} 140 620 0 0 0.3 0.3 {}

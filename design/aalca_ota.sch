@@ -79,23 +79,8 @@ T {WIRE LOADS (estimates until the cell is drawn; drop them once its extraction 
 Route: 0.15 fF/um of Metal1 or Metal2, 0.3 um wide between minimum-space neighbours
 (kit extraction rules: M1 35 aF/um2 + 2 x 40 aF/um fringe + 2 x 29 aF/um sidewall; M2 18, 35, 41)
 NWell to substrate: 0.07 fF/um2 and 0.47 fF/um of edge (the kit's isolation-well junction, zero bias)} -40 420 0 0 0.3 0.3 {}
-C {capa.sym} 200 650 0 0 {name=CW1 m=1 value=64f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 620 0 0 {name=l29 lab=TAIL}
-C {lab_pin.sym} 200 680 0 0 {name=l30 lab=VSS}
 T {CW1 TAIL: the pair's NWell 23 x 16 um (26 fF area, 37 fF edge) and 10 um of route} 240 630 0 0 0.25 0.25 {}
-C {capa.sym} 200 800 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 770 0 0 {name=l31 lab=INN}
-C {lab_pin.sym} 200 830 0 0 {name=l32 lab=VSS}
 T {CW2 INN: 130 um from M2's gates to the feedback network and its switch} 240 780 0 0 0.25 0.25 {}
-C {capa.sym} 200 950 0 0 {name=CW3 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 920 0 0 {name=l33 lab=N1}
-C {lab_pin.sym} 200 980 0 0 {name=l34 lab=VSS}
 T {CW3 N1: 100 um joining M1 and M4 drains, M6's gates and Mz in aalca_comp} 240 930 0 0 0.25 0.25 {}
-C {capa.sym} 200 1100 0 0 {name=CW4 m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 1070 0 0 {name=l35 lab=OUT}
-C {lab_pin.sym} 200 1130 0 0 {name=l36 lab=VSS}
 T {CW4 OUT: 200 um joining M6 and M7 drains, Cc, the feedback network and the load} 240 1080 0 0 0.25 0.25 {}
-C {capa.sym} 200 1250 0 0 {name=CW5 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 1220 0 0 {name=l37 lab=NMIR}
-C {lab_pin.sym} 200 1280 0 0 {name=l38 lab=VSS}
 T {CW5 NMIR: 65 um from M2's drains to the mirror's gates} 240 1230 0 0 0.25 0.25 {}

@@ -1,0 +1,367 @@
+# ---------------------------------------------------------------------------
+# aalca_ota.tcl: op-amp core layout for the kit's Magic
+# ---------------------------------------------------------------------------
+
+# A saved aalca_ota.mag from an earlier run would be loaded and drawn over, with its generated
+# subcells missing, so each run starts from an empty cell.
+file delete -force aalca_ota.mag
+load aalca_ota
+units microns
+box 0 0 0 0
+
+# ===========================================================================
+# Drawing helpers
+# ===========================================================================
+
+set hwires {}
+set vwires {}
+set rings  {}
+
+proc um {value} {
+    return [format %.3f $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# metal3 track
+proc track {net y x1 x2} {
+    global hwires
+    rect metal3 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    lappend hwires [list $net $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]]
+}
+
+# metal4 spine
+proc spine {net x y1 y2} {
+    global vwires
+    rect metal4 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    lappend vwires [list $net [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2]
+}
+
+# tap ring
+# The contact type draws cuts to its own edge, so it is a narrow strip inside wider diffusion and metal1.
+proc ring {diffusion contact net x1 y1 x2 y2 width} {
+    global rings
+    set inset [expr {($width - 0.16) / 2.0}]
+    foreach {layer d} [list $diffusion 0 metal1 0 $contact $inset] {
+        set a1 [expr {$x1 + $d}]
+        set b1 [expr {$y1 + $d}]
+        set a2 [expr {$x2 - $d}]
+        set b2 [expr {$y2 - $d}]
+        set t  [expr {$width - 2 * $d}]
+        rect $layer $a1 $b1 $a2 [expr {$b1 + $t}]
+        rect $layer $a1 [expr {$b2 - $t}] $a2 $b2
+        rect $layer $a1 $b1 [expr {$a1 + $t}] $b2
+        rect $layer [expr {$a2 - $t}] $b1 $a2 $b2
+    }
+    lappend rings [list $net $x1 $y1 $x2 $y2 $width]
+}
+
+# one finger, centred
+# The generator puts the lower left of the device's bounding box (NWell for PMOS, active and poly
+# for NMOS) at the box; the check below catches a generator that places otherwise.
+proc finger {device name w l cx cy} {
+    if {$device eq "sg13_hv_pmos"} {
+        set hx [expr {$l / 2.0 + 0.96}]
+        set hy [expr {$w / 2.0 + 0.62}]
+    } else {
+        set hx [expr {$l / 2.0 + 0.34}]
+        set hy [expr {$w / 2.0 + 0.37}]
+    }
+    set x [um [expr {$cx - $hx}]]
+    set y [um [expr {$cy - $hy}]]
+    box $x $y $x $y
+    magic::gencell sg13g2::$device $name w $w l $l nf 1 m 1 guard 0
+    lassign [box values] bx1 by1 bx2 by2
+    if {abs(($bx1 + $bx2) / 2.0 - $cx) > 0.003 || abs(($by1 + $by2) / 2.0 - $cy) > 0.003} {
+        error "finger $name: placed at [box values], centre ($cx, $cy) wanted"
+    }
+}
+
+# row of fingers
+# roles:  letter -> {drain gate source}
+# tracks: net -> {y offset, x1, x2} of its metal3 track through the row
+# gates:  the same for gate tracks beyond the pads (side: +1 top pads, -1 bottom pads)
+# A finger whose gate has no track is a dummy: its gate is tied to its source on metal2.
+proc fet_row {device prefix w l x0 cy pitch pattern roles tracks gates side} {
+    set hw [expr {$w / 2.0}]
+    set hl [expr {$l / 2.0}]
+
+    # tracks
+    dict for {net spec} $tracks {
+        lassign $spec dy x1 x2
+        track $net [expr {$cy + $dy}] $x1 $x2
+    }
+    dict for {net spec} $gates {
+        lassign $spec dy x1 x2
+        track $net [expr {$cy + $dy}] $x1 $x2
+    }
+
+    # fingers
+    set i 0
+    foreach letter $pattern {
+        set cx [expr {$x0 + $i * $pitch}]
+        lassign [dict get $roles $letter] drain gate source
+        finger $device ${prefix}_$i $w $l $cx $cy
+
+        # drain and source strips to their tracks
+        set dx1 [expr {$cx - $hl - 0.29}]
+        set sx1 [expr {$cx + $hl + 0.09}]
+        foreach {net sx} [list $drain $dx1 $source $sx1] {
+            set ty [expr {$cy + [lindex [dict get $tracks $net] 0]}]
+            rect via2 $sx [expr {$ty - 0.18}] [expr {$sx + 0.2}] [expr {$ty + 0.18}]
+        }
+
+        # gate pad
+        set pad1 [expr {$cy + $side * ($hw + 0.075)}]
+        set pad2 [expr {$cy + $side * ($hw + 0.365)}]
+
+        # The generator's metal2 gate pads of a short gate fall below the metal2 minimum area (M2.d),
+        # so the unused pad on the far side is lengthened.
+        if {$hl < 0.36} {
+            set far1 [expr {$cy - $side * ($hw + 0.075)}]
+            set far2 [expr {$cy - $side * ($hw + 0.665)}]
+            rect metal2 [expr {$cx - $hl + 0.11}] [expr {min($far1, $far2)}] [expr {$cx + $hl - 0.11}] [expr {max($far1, $far2)}]
+        }
+        if {[dict exists $gates $gate]} {
+            set half [expr {min(0.15, $hl - 0.11)}]
+            set ty   [expr {$cy + [lindex [dict get $gates $gate] 0]}]
+            set far  [expr {$ty + $side * 0.18}]
+            rect metal2 [expr {$cx - $half}] [expr {min($pad1, $far)}] [expr {$cx + $half}] [expr {max($pad1, $far)}]
+            rect via2 [expr {$cx - $half}] [expr {$ty - 0.18}] [expr {$cx + $half}] [expr {$ty + 0.18}]
+        } else {
+            if {$gate ne $source} {
+                error "fet_row $prefix: finger $i has gate $gate with no track"
+            }
+            set inner [expr {$cy + $side * ($hw - 0.5)}]
+            rect metal2 [expr {$cx - $hl + 0.11}] [expr {min($pad1, $pad2)}] [expr {$sx1 + 0.2}] [expr {max($pad1, $pad2)}]
+            rect metal2 $sx1 [expr {min($inner, $pad2)}] [expr {$sx1 + 0.2}] [expr {max($inner, $pad2)}]
+        }
+        incr i
+    }
+}
+
+# vias where same-net wires cross
+# Tracks cross spines with via3; tracks cross tap rings with a via1 and via2 stack.
+proc join_wires {} {
+    global hwires vwires rings
+    foreach h $hwires {
+        lassign $h hnet hx1 hy1 hx2 hy2
+        foreach v $vwires {
+            lassign $v vnet vx1 vy1 vx2 vy2
+            if {$hnet ne $vnet} continue
+            if {$vx1 >= $hx1 && $vx2 <= $hx2 && $hy1 >= $vy1 && $hy2 <= $vy2} {
+                rect via3 $vx1 $hy1 $vx2 $hy2
+            }
+        }
+        foreach r $rings {
+            lassign $r rnet rx1 ry1 rx2 ry2 width
+            if {$hnet ne $rnet || $hy1 < $ry1 || $hy2 > $ry2} continue
+            foreach side [list $rx1 [expr {$rx2 - $width}]] {
+                if {$side >= $hx1 && $side + $width <= $hx2} {
+                    rect via1 $side $hy1 [expr {$side + $width}] $hy2
+                    rect via2 $side $hy1 [expr {$side + $width}] $hy2
+                }
+            }
+        }
+    }
+}
+
+# spine over its net's tracks
+proc spine_for {net x} {
+    global hwires
+    set ys {}
+    foreach h $hwires {
+        lassign $h hnet hx1 hy1 hx2 hy2
+        if {$hnet eq $net && $hx1 <= $x - 0.25 && $hx2 >= $x + 0.25} {
+            lappend ys $hy1 $hy2
+        }
+    }
+    set ys [lsort -real $ys]
+    spine $net $x [lindex $ys 0] [lindex $ys end]
+}
+
+# net label on a spine
+# Placed on bare metal4 between the spine's two lowest vias, where Magic keeps it whole.
+proc net_label {net x port} {
+    global hwires
+    set ys {}
+    foreach h $hwires {
+        lassign $h hnet hx1 hy1 hx2 hy2
+        if {$hnet eq $net && $hx1 <= $x - 0.25 && $hx2 >= $x + 0.25} {
+            lappend ys [list $hy1 $hy2]
+        }
+    }
+    set ys [lsort -real -index 0 $ys]
+    set y [expr {([lindex $ys 0 1] + [lindex $ys 1 0]) / 2.0}]
+    box [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
+    label $net FreeSans 0.5 0 0 0 c metal4
+    if {$port} {
+        port make
+    }
+}
+
+# ===========================================================================
+# Floorplan
+# ===========================================================================
+
+# band centres, bottom to top
+set y_m6     0.0
+set y_mirror 8.0
+set y_pair_b 19.5
+set y_pair_a 26.7
+set y_m7     41.7
+set y_m5     52.7
+
+# spine columns
+set x_n1     -18.5
+set x_inp    -19.5
+set x_tail_l -20.5
+set x_out    -21.5
+set x_vss    -22.5
+set x_nmir    18.5
+set x_inn     19.5
+set x_tail_r  20.5
+set x_vpb     21.5
+set x_vdd     22.5
+
+# track ends
+set left   [expr {$x_vss - 0.25}]
+set right  [expr {$x_vdd + 0.25}]
+
+# ===========================================================================
+# Input pair M1 (A), M2 (B)
+# ===========================================================================
+# Unit fingers 5u/1u, one NWell tied to TAIL. Dummies D have gate, drain and source on TAIL.
+
+set pitch  2.2
+set x0     [expr {-6.5 * $pitch}]
+set end    [expr {7.0 * $pitch}]
+set ring_x [expr {6.5 * $pitch + 0.84 + 1.5}]
+set roles  {A {N1 INP TAIL} B {NMIR INN TAIL} D {TAIL TAIL TAIL}}
+set tracks [dict create \
+    N1   [list  1.4 [expr {$x_n1 - 0.25}]     $end] \
+    TAIL [list  0.0 [expr {$x_tail_l - 0.25}] [expr {$x_tail_r + 0.25}]] \
+    NMIR [list -1.4 [expr {-$end}]            [expr {$x_nmir + 0.25}]]]
+
+# row A, gate pads on top
+# D A B B A A B B A A B B A D
+set gates [dict create \
+    INP [list 3.5 [expr {$x_inp - 0.25}] $end] \
+    INN [list 4.3 [expr {-$end}]         [expr {$x_inn + 0.25}]]]
+fet_row sg13_hv_pmos pair_a 5 1 $x0 $y_pair_a $pitch {D A B B A A B B A A B B A D} $roles $tracks $gates 1
+
+# row B, gate pads below
+# D B A A B B A A B B A A B D
+set gates [dict create \
+    INN [list -3.5 [expr {-$end}]         [expr {$x_inn + 0.25}]] \
+    INP [list -4.3 [expr {$x_inp - 0.25}] $end]]
+fet_row sg13_hv_pmos pair_b 5 1 $x0 $y_pair_b $pitch {D B A A B B A A B B A A B D} $roles $tracks $gates -1
+
+# well and TAIL ring
+ring hvnsd hvnsc TAIL [expr {-$ring_x - 0.5}] [expr {$y_pair_b - 5.5}] [expr {$ring_x + 0.5}] [expr {$y_pair_a + 5.5}] 0.5
+rect nwell [expr {-$ring_x - 1.12}] [expr {$y_pair_b - 6.12}] [expr {$ring_x + 1.12}] [expr {$y_pair_a + 6.12}]
+
+# ===========================================================================
+# Mirror M3 (A), M4 (B)
+# ===========================================================================
+# Two 3u/3u fingers each, dummies D on VSS, in a VSS ring.
+
+set pitch  4.2
+set x0     [expr {-2.5 * $pitch}]
+set end    [expr {3.0 * $pitch}]
+set ring_x [expr {2.5 * $pitch + 1.84 + 1.5}]
+set roles  {A {NMIR NMIR VSS} B {N1 NMIR VSS} D {VSS VSS VSS}}
+set tracks [dict create \
+    NMIR [list  0.9 [expr {-$end}]         [expr {$x_nmir + 0.25}]] \
+    N1   [list  0.0 [expr {$x_n1 - 0.25}]  $end] \
+    VSS  [list -0.9 [expr {$x_vss - 0.25}] $end]]
+set gates [dict create NMIR [list 2.5 [expr {-$end}] [expr {$x_nmir + 0.25}]]]
+
+# D A B B A D
+fet_row sg13_hv_nmos mirror 3 3 $x0 $y_mirror $pitch {D A B B A D} $roles $tracks $gates 1
+
+ring hvpsd hvpsc VSS [expr {-$ring_x - 0.5}] [expr {$y_mirror - 3.5}] [expr {$ring_x + 0.5}] [expr {$y_mirror + 3.7}] 0.5
+
+# ===========================================================================
+# Second stage M6
+# ===========================================================================
+# Twelve 2.5u/0.5u fingers in a VSS ring.
+
+set pitch  1.7
+set x0     [expr {-5.5 * $pitch}]
+set end    [expr {6.0 * $pitch}]
+set ring_x [expr {5.5 * $pitch + 0.59 + 1.5}]
+set roles  {M {OUT N1 VSS}}
+set tracks [dict create \
+    OUT [list  0.6 [expr {$x_out - 0.25}] $end] \
+    VSS [list -0.6 [expr {$x_vss - 0.25}] $end]]
+set gates [dict create N1 [list 2.3 [expr {$x_n1 - 0.25}] $end]]
+
+# M M M M M M M M M M M M
+fet_row sg13_hv_nmos m6 2.5 0.5 $x0 $y_m6 $pitch {M M M M M M M M M M M M} $roles $tracks $gates 1
+
+ring hvpsd hvpsc VSS [expr {-$ring_x - 0.5}] [expr {$y_m6 - 3.25}] [expr {$ring_x + 0.5}] [expr {$y_m6 + 3.5}] 0.5
+
+# ===========================================================================
+# Tail M5 and load M7
+# ===========================================================================
+# One NWell tied to VDD by its ring.
+
+set pitch 2.2
+
+# load M7, 7u/1u fingers
+set end    [expr {5.0 * $pitch}]
+set roles  {L {OUT VPB VDD}}
+set tracks [dict create \
+    OUT [list  1.5 [expr {$x_out - 0.25}] $end] \
+    VDD [list -1.5 [expr {-$end}]         [expr {$x_vdd + 0.25}]]]
+set gates [dict create VPB [list 4.5 [expr {-$end}] [expr {$x_vpb + 0.25}]]]
+
+# L L L L L L L L L L
+fet_row sg13_hv_pmos m7 7 1 [expr {-4.5 * $pitch}] $y_m7 $pitch {L L L L L L L L L L} $roles $tracks $gates 1
+
+# tail M5, 10u/1u fingers
+set end    [expr {2.5 * $pitch}]
+set roles  {T {TAIL VPB VDD}}
+set tracks [dict create \
+    TAIL [list  2.0 [expr {-$end}] [expr {$x_tail_r + 0.25}]] \
+    VDD  [list -2.0 [expr {-$end}] [expr {$x_vdd + 0.25}]]]
+set gates [dict create VPB [list 6.0 [expr {-$end}] [expr {$x_vpb + 0.25}]]]
+
+# T T T T T
+fet_row sg13_hv_pmos m5 10 1 [expr {-2.0 * $pitch}] $y_m5 $pitch {T T T T T} $roles $tracks $gates 1
+
+# well and VDD ring
+set ring_x [expr {4.5 * $pitch + 0.84 + 1.5}]
+ring hvnsd hvnsc VDD [expr {-$ring_x - 0.5}] [expr {$y_m7 - 5.5}] [expr {$ring_x + 0.5}] [expr {$y_m5 + 7.0}] 0.5
+rect nwell [expr {-$ring_x - 1.12}] [expr {$y_m7 - 6.12}] [expr {$ring_x + 1.12}] [expr {$y_m5 + 7.62}]
+
+# ===========================================================================
+# Spines, vias and labels
+# ===========================================================================
+
+foreach {net x} [list N1 $x_n1 INP $x_inp TAIL $x_tail_l OUT $x_out VSS $x_vss \
+                      NMIR $x_nmir INN $x_inn TAIL $x_tail_r VPB $x_vpb VDD $x_vdd] {
+    spine_for $net $x
+}
+join_wires
+
+# ports in the schematic's order
+net_label VDD  $x_vdd    1
+net_label VSS  $x_vss    1
+net_label INP  $x_inp    1
+net_label INN  $x_inn    1
+net_label OUT  $x_out    1
+net_label N1   $x_n1     1
+net_label VPB  $x_vpb    1
+
+# inner nets
+net_label TAIL $x_tail_r 0
+net_label NMIR $x_nmir   0
+
+save aalca_ota
+gds write aalca_ota.gds
+quit -noprompt

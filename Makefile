@@ -97,8 +97,9 @@ pex: layout netlist
 model-check datasheet:
 	@echo "make $@: not built yet (the architecture's step 4); see signoff/pending" >&2; exit 1
 
-# The test command: netlist from source, the project's tests, every sign-off configuration whole, the open list.
-check: netlist
+# The test command: netlist and draw from source, the project's tests, every sign-off configuration whole, the
+# open list. Each cell drawn so far (layout/CELL.tcl) is drawn, since its configuration judges that GDS.
+check: netlist $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 	python3 -m pytest -q tests
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done

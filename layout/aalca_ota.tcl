@@ -7,7 +7,6 @@
 file delete -force aalca_ota.mag
 load aalca_ota
 units microns
-box 0 0 0 0
 
 # ===========================================================================
 # Drawing helpers
@@ -144,11 +143,12 @@ proc fet_row {device prefix w l x0 cy pitch pattern roles tracks gates side} {
 }
 
 # vias where same-net wires cross
-# Tracks cross spines with via3; tracks cross tap rings with a via1 and via2 stack.
 proc join_wires {} {
     global hwires vwires rings
     foreach h $hwires {
         lassign $h hnet hx1 hy1 hx2 hy2
+
+        # track on spine
         foreach v $vwires {
             lassign $v vnet vx1 vy1 vx2 vy2
             if {$hnet ne $vnet} continue
@@ -156,6 +156,8 @@ proc join_wires {} {
                 rect via3 $vx1 $hy1 $vx2 $hy2
             }
         }
+
+        # track on ring
         foreach r $rings {
             lassign $r rnet rx1 ry1 rx2 ry2 width
             if {$hnet ne $rnet || $hy1 < $ry1 || $hy2 > $ry2} continue
@@ -210,36 +212,32 @@ proc net_label {net x port} {
 # band centres, bottom to top
 set y_m6     0.0
 set y_mirror 8.0
-set y_pair_b 19.5
-set y_pair_a 26.7
-set y_m7     41.7
-set y_m5     52.7
+set y_pair_b 17.5
+set y_pair_a 24.0
+set y_m7     37.0
+set y_m5     48.0
 
 # spine columns
-set x_n1     -18.5
-set x_inp    -19.5
-set x_tail_l -20.5
-set x_out    -21.5
-set x_vss    -22.5
-set x_nmir    18.5
-set x_inn     19.5
-set x_tail_r  20.5
-set x_vpb     21.5
-set x_vdd     22.5
-
-# track ends
-set left   [expr {$x_vss - 0.25}]
-set right  [expr {$x_vdd + 0.25}]
+set x_n1     -17.5
+set x_inp    -18.5
+set x_tail_l -19.5
+set x_out    -20.5
+set x_vss    -21.5
+set x_nmir    17.5
+set x_inn     18.5
+set x_tail_r  19.5
+set x_vpb     20.5
+set x_vdd     21.5
 
 # ===========================================================================
 # Input pair M1 (A), M2 (B)
 # ===========================================================================
-# Unit fingers 5u/1u, one NWell tied to TAIL. Dummies D have gate, drain and source on TAIL.
+# 5u/1u fingers, TAIL well and ring
 
-set pitch  2.2
+set pitch  2.0
 set x0     [expr {-6.5 * $pitch}]
 set end    [expr {7.0 * $pitch}]
-set ring_x [expr {6.5 * $pitch + 0.84 + 1.5}]
+set ring_x [expr {6.5 * $pitch + 0.84 + 0.52}]
 set roles  {A {N1 INP TAIL} B {NMIR INN TAIL} D {TAIL TAIL TAIL}}
 set tracks [dict create \
     N1   [list  1.4 [expr {$x_n1 - 0.25}]     $end] \
@@ -261,13 +259,17 @@ set gates [dict create \
 fet_row sg13_hv_pmos pair_b 5 1 $x0 $y_pair_b $pitch {D B A A B B A A B B A A B D} $roles $tracks $gates -1
 
 # well and TAIL ring
-ring hvnsd hvnsc TAIL [expr {-$ring_x - 0.5}] [expr {$y_pair_b - 5.5}] [expr {$ring_x + 0.5}] [expr {$y_pair_a + 5.5}] 0.5
-rect nwell [expr {-$ring_x - 1.12}] [expr {$y_pair_b - 6.12}] [expr {$ring_x + 1.12}] [expr {$y_pair_a + 6.12}]
+# The ring hugs the fingers (0.52 um of diffusion space): the well's area and edge load TAIL.
+set ring_y [expr {2.5 + 0.52}]
+ring hvnsd hvnsc TAIL [expr {-$ring_x - 0.5}] [expr {$y_pair_b - $ring_y - 0.5}] [expr {$ring_x + 0.5}] \
+    [expr {$y_pair_a + $ring_y + 0.5}] 0.5
+rect nwell [expr {-$ring_x - 1.12}] [expr {$y_pair_b - $ring_y - 1.12}] [expr {$ring_x + 1.12}] \
+    [expr {$y_pair_a + $ring_y + 1.12}]
 
 # ===========================================================================
 # Mirror M3 (A), M4 (B)
 # ===========================================================================
-# Two 3u/3u fingers each, dummies D on VSS, in a VSS ring.
+# 3u/3u fingers, VSS ring
 
 set pitch  4.2
 set x0     [expr {-2.5 * $pitch}]
@@ -288,7 +290,7 @@ ring hvpsd hvpsc VSS [expr {-$ring_x - 0.5}] [expr {$y_mirror - 3.5}] [expr {$ri
 # ===========================================================================
 # Second stage M6
 # ===========================================================================
-# Twelve 2.5u/0.5u fingers in a VSS ring.
+# 2.5u/0.5u fingers, VSS ring
 
 set pitch  1.7
 set x0     [expr {-5.5 * $pitch}]
@@ -308,7 +310,7 @@ ring hvpsd hvpsc VSS [expr {-$ring_x - 0.5}] [expr {$y_m6 - 3.25}] [expr {$ring_
 # ===========================================================================
 # Tail M5 and load M7
 # ===========================================================================
-# One NWell tied to VDD by its ring.
+# one NWell, VDD ring
 
 set pitch 2.2
 

@@ -150,3 +150,24 @@ read 214.4 ns and 201.9 uA at tt (43.3 pC) and 66.4 deg at ss_hot slow.
 The sizes that landed read, in the CI run of 2026-12-25 (`bash .ci/run` on a clean clone): 133.2 ns and
 147.5 uA at tt (19.7 pC), phase margin 64.1 deg at worst (ff_cold fast, reset phase), 68.6 uV of noise at
 ss_hot and 1.62 mV offset sigma.
+
+## Step 3: the drawn op-amp core (aalca_ota)
+
+### Two ports were off their metal (layout/aalca_ota.tcl)
+- Failed: LVS found VDD and VPB unconnected (the VDD well, M5 and M7 on a net of their own), and DRC
+  reported Pin.f_M4 at both labels (`signoff run signoff/aalca_ota.toml --only drc,lvs`, first draw).
+- Cause: each label box sat at its spine's lowest via3, partly off the spine's end; Magic shrank the label
+  onto the bare metal4 it could find and wrote its text just outside the metal.
+- Fix: every label lies on bare metal4 halfway between its spine's two lowest vias.
+
+### A tap ring drawn as contact alone (layout/aalca_ota.tcl)
+- Failed: 450 Cnt.c errors (active enclosure of contact, 0.07 um) along the three tap rings, same run.
+- Cause: Magic's contact types write their cuts up to the contact region's own edge; the enclosure has to
+  be drawn as diffusion around it.
+- Fix: each ring is 0.5 um of tap diffusion and metal1 with a 0.16 um contact strip down its middle.
+
+### The short gates' metal2 pads are under the minimum area (layout/aalca_ota.tcl)
+- Failed: 12 M2.d errors (metal2 area, 0.144 um2), one at each M6 finger's unused gate pad, same run.
+- Cause: the kit's generator draws 0.28 x 0.29 um metal2 gate pads for L = 0.5 um, 0.081 um2.
+- Fix: the unused pad of a finger shorter than 0.72 um is lengthened by 0.3 um; the used one carries its
+  stub to the gate track.

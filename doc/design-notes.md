@@ -156,8 +156,9 @@ ss_hot and 1.62 mV offset sigma.
 ### Two ports were off their metal (layout/aalca_ota.tcl)
 - Failed: LVS found VDD and VPB unconnected (the VDD well, M5 and M7 on a net of their own), and DRC
   reported Pin.f_M4 at both labels (`signoff run signoff/aalca_ota.toml --only drc,lvs`, first draw).
-- Cause: each label box sat at its spine's lowest via3, partly off the spine's end; Magic shrank the label
-  onto the bare metal4 it could find and wrote its text just outside the metal.
+- Cause: each label box was centred on its spine's lowest via3 and reached past the spine's end; Magic
+  adjusted the label ("Adjusting size of label" in its log) and wrote VDD's text at y = 39.985 um, below
+  the spine's end at 40.02 um, so the label joined no metal.
 - Fix: every label lies on bare metal4 halfway between its spine's two lowest vias.
 
 ### A tap ring drawn as contact alone (layout/aalca_ota.tcl)

@@ -75,12 +75,6 @@ C {lab_pin.sym} 2220 -120 0 1 {name=l28 lab=VDD}
 T {M7 load: W=70u L=1u ng=10 (7u fingers)
 70 uA fast / 17.5 uA slow (VPB contract)
 OUT up to 2.015 V at ss_cold leaves VSD 0.98 V against VDSsat ~0.25 V} 2330 -160 0 0 0.25 0.25 {}
-T {WIRE LOADS (estimates until the cell is drawn; drop them once its extraction is simulated)
-Route: 0.15 fF/um of Metal1 or Metal2, 0.3 um wide between minimum-space neighbours
-(kit extraction rules: M1 35 aF/um2 + 2 x 40 aF/um fringe + 2 x 29 aF/um sidewall; M2 18, 35, 41)
-NWell to substrate: 0.07 fF/um2 and 0.47 fF/um of edge (the kit's isolation-well junction, zero bias)} -40 420 0 0 0.3 0.3 {}
-T {CW1 TAIL: the pair's NWell 23 x 16 um (26 fF area, 37 fF edge) and 10 um of route} 240 630 0 0 0.25 0.25 {}
-T {CW2 INN: 130 um from M2's gates to the feedback network and its switch} 240 780 0 0 0.25 0.25 {}
-T {CW3 N1: 100 um joining M1 and M4 drains, M6's gates and Mz in aalca_comp} 240 930 0 0 0.25 0.25 {}
-T {CW4 OUT: 200 um joining M6 and M7 drains, Cc, the feedback network and the load} 240 1080 0 0 0.25 0.25 {}
-T {CW5 NMIR: 65 um from M2's drains to the mirror's gates} 240 1230 0 0 0.25 0.25 {}
+T {WIRING: the drawn cell's C-only extraction replaces the wire-load estimates.
+Magic extracts no NWell junction: the pair's well (458 um2, 92 um of edge; about 75 fF to VSS at
+0.07 fF/um2 and 0.47 fF/um, zero bias) is missing from that netlist} -40 420 0 0 0.3 0.3 {}

@@ -89,6 +89,7 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@! grep -E -i '^error|invalid command|can.t read|wrong # args' build/layout/$*.log || { echo "make: Magic failed on layout/$*.tcl; see build/layout/$*.log" >&2; exit 1; }
 	@test -s $@ || { echo "make: Magic wrote no $@; see build/layout/$*.log" >&2; exit 1; }
+	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} layout/extblock.py $@
 
 # C-only extraction of each drawn cell into build/extracted/CELL.spice, by its own configuration.
 pex: layout netlist

@@ -12,7 +12,7 @@ from wrdata import TableError, read_table
 
 DESIGN_UA = {1: 70.0, 0: 17.5}         # M7's design current, fast and slow
 BAND      = 0.10                       # +-10% of the final current
-TAIL      = 0.02                       # final current: mean over the last 2% of the run (5 us)
+TAIL      = 0.02                       # final current, the mean over the last 2% of the run (5 us)
 
 
 def start_time(time, current, design_ua):

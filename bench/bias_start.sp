@@ -11,9 +11,13 @@ VDD   vdd  0 PWL(0 0 100u {vdd})
 EMODE mode 0 vdd 0 {fast}
 XBIAS vdd vss mode vpb aalca_bias
 
-* VPB load: a copy of the OTA tail M7, its current read through a 0 V source
-XM7  d7 vpb vdd vdd sg13_hv_pmos w=70u l=1u ng=10 m=1
-VM7  d7 vss 0
+* VPB load, copies of the gates it drives: the OTA's M5 and M7 and the comparator's M8
+XM5  vss vpb vdd vdd sg13_hv_pmos w=50u   l=1u ng=5  m=1
+XM7  d7  vpb vdd vdd sg13_hv_pmos w=70u   l=1u ng=10 m=1
+XM8  vss vpb vdd vdd sg13_hv_pmos w=5.83u l=1u ng=1  m=1
+
+* M7's current, read through a 0 V source
+VM7  d7  vss 0
 
 .save i(vm7) v(vpb)
 .csparam tstop={tstop}

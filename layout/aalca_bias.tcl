@@ -18,8 +18,8 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A generated device centred on (cx, cy): the generator puts its boundary's corner on the box, and
-# hw, hh are the boundary's half sizes.
+# Generated device centred on (cx, cy)
+# The generator puts the corner of its boundary on the box, so the box is offset by the half sizes hw, hh.
 proc place {device name cx cy hw hh parameters} {
     box [fmt [expr {$cx - $hw}]] [fmt [expr {$cy - $hh}]] [fmt [expr {$cx - $hw}]] [fmt [expr {$cy - $hh}]]
     magic::gencell sg13g2::$device $name {*}$parameters
@@ -29,7 +29,7 @@ proc place {device name cx cy hw hh parameters} {
     }
 }
 
-# One finger, no Via1 or Metal2 of the generator's: the rails run over the devices in Metal2.
+# One-finger MOS without the generator's Via1 and Metal2, because the Metal2 rails run over the devices
 proc mos {type name cx cy w l} {
     set hw [expr {$l / 2.0 + ($type eq "nmos" ? 0.34 : 0.96)}]
     set hh [expr {$w / 2.0 + ($type eq "nmos" ? 0.37 : 0.62)}]
@@ -37,7 +37,7 @@ proc mos {type name cx cy w l} {
         [list w $w l $l nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0]
 }
 
-# Terminal positions of a one-finger device: drain strip left, source strip right, gate pads top and bottom
+# Strips and gate pads of one finger
 proc drain  {cx l} { return [expr {$cx - $l / 2.0 - 0.19}] }
 proc source {cx l} { return [expr {$cx + $l / 2.0 + 0.19}] }
 proc pad_x  {l}    { return [expr {max($l / 2.0 - 0.06, 0.215)}] }
@@ -66,20 +66,20 @@ proc topvia1 {x y} {
     paint_box via5   [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
-# Wires: Metal2 runs across, Metal3 runs up and down
+# Metal2 rails, Metal3 columns, Metal4 straps
 proc rail   {y x1 x2}  { paint_box metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}] }
 proc column {x y1 y2}  { paint_box metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2 }
 proc strap4 {y x1 x2}  { paint_box metal4 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}] }
 proc riser2 {x y1 y2}  { paint_box metal2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
 
-# Substrate and well ties: a contact row of 0.16 um in 0.34 um of diffusion
+# Substrate and well ties
 proc tie {diff cont x1 x2 y} {
     paint_box metal1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
     paint_box $diff  $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
     paint_box $cont  [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
 }
 
-# Gate pads joined to a strip: a dummy's bottom pad to its source, a diode's drain to its top pad
+# Gate pads tied to strips
 proc gate_to_source {cx cy w l} {
     paint_box metal1 [expr {$cx + [pad_x $l] - 0.2}] [expr {$cy - [pad_hi $w]}] \
         [expr {[source $cx $l] + 0.13}] [expr {$cy - $w / 2.0 + 0.17}]
@@ -151,7 +151,7 @@ foreach k {1 2 3 4} {
     net_label LEG$k metal1 $x1 [expr {$legs_y + 0.2}] $x2 [expr {$legs_y + 0.6}]
 }
 
-# Switch drains to VPB, switch gates to MODE (VDD for leg 1)
+# Switch drains and gates
 set vpb_y  [expr {$legs_y - 0.5}]
 set mode_y [expr {$legs_y - 1.6}]
 set on_y   [expr {$legs_y - 2.4}]
@@ -161,7 +161,7 @@ foreach k {1 2 3 4} {
     paint_box metal1 [expr {$sw_x($k) - 0.215}] [expr {$y - 0.2}] [expr {$sw_x($k) + 0.215}] [expr {$legs_y - [pad_lo $sw_w]}]
     via1 $sw_x($k) $y
 
-    # The unused top pad is under Metal1's 0.09 um2 minimum area
+    # Unused top pad widened to Metal1's 0.09 um2 minimum area
     paint_box metal1 [expr {$sw_x($k) - 0.23}] [expr {$legs_y + [pad_lo $sw_w]}] [expr {$sw_x($k) + 0.23}] [expr {$legs_y + [pad_hi $sw_w] + 0.1}]
 }
 rail $vpb_y  [expr {$trunk(VPB) - 0.2}]  [expr {[drain $sw_x(4) $sw_l] + 0.2}]
@@ -195,12 +195,12 @@ set suon_x 35.0
 mos nmos MS2 $ms2_x $legs_y 1.0 2.0
 mos nmos MS3 $ms3_x $legs_y 1.0 1.0
 
-# MS2: gate to VGN, source to VSS
+# MS2 gate and source
 gate_riser $ms2_x $legs_y 1.0 $legs_vgn_y
 via1 [source $ms2_x 2.0] $legs_y
 riser2 [source $ms2_x 2.0] [expr {$legs_y - 0.2}] [expr {$legs_vss_y + 0.2}]
 
-# MS3: source to VGN, drain up to VPG, gate down to SUON
+# MS3 source, drain and gate
 via1 [source $ms3_x 1.0] $legs_y
 riser2 [source $ms3_x 1.0] [expr {$legs_y - 0.2}] [expr {$legs_vgn_y + 0.2}]
 set vpg_x [drain $ms3_x 1.0]
@@ -224,7 +224,7 @@ via2 $trunk(VSS) $legs_vss_y
 via2 $trunk(VGN) $legs_vgn_y
 
 # ---------------------------------------------------------------------------
-# Core pair (NMOS): M1 and the four M2 units, common centroid
+# Core pair (NMOS), common centroid
 # ---------------------------------------------------------------------------
 
 set core_w 12.0
@@ -289,10 +289,10 @@ foreach y [list $tie_low_y $tie_mid_y] {
 }
 
 # ---------------------------------------------------------------------------
-# Constant-gm resistor (rppd): four series segments between two dummies
+# Constant-gm resistor (rppd)
 # ---------------------------------------------------------------------------
 
-# Six 1 um strips at a 1.48 um pitch in one p+ guard ring (VSS); top pads 7.615 um above the centre
+# The top pads sit 7.615 um above the resistor's centre, on the RS rail.
 set res_seg   14.75
 set res_pitch 1.48
 set res_x     47.5
@@ -305,7 +305,7 @@ set ring_top [expr {$res_y + 8.285}]
 set ring_bot [expr {$res_y - 8.285}]
 set ring_left [expr {$res_x - 4.76}]
 
-# D S1 S2 S3 S4 D   (S1 top: RS; S4 top: VSS)
+# D S1 S2 S3 S4 D   (S1 top to RS, S4 top to VSS)
 foreach {a b y} [list 1 2 $pad_bot 2 3 $pad_top 3 4 $pad_bot] {
     paint_box metal1 $strip($a) [expr {$y - 0.145}] $strip($b) [expr {$y + 0.145}]
 }
@@ -324,7 +324,7 @@ rail $core_vss_y [expr {$trunk(VSS) - 0.2}] [expr {$ring_left + 0.2}]
 via2 $trunk(VSS) $core_vss_y
 
 # ---------------------------------------------------------------------------
-# PMOS row: mirror M3/M4, start-up chain, VPB diode
+# PMOS row (M3/M4, start-up chain, MP)
 # ---------------------------------------------------------------------------
 
 set p_w 5.0
@@ -363,7 +363,7 @@ via2 $trunk(VPG) $p_vpg_y
 rail $p_vgn_y [expr {$trunk(VGN) - 0.2}] [expr {[drain $p_x(4) $p_l] + 0.2}]
 via2 $trunk(VGN) $p_vgn_y
 
-# Start-up chain: four PMOS diodes from VDD down to SUON
+# Start-up diode chain
 set chain_names {MS1D MS1C MS1B MS1A}
 set chain_nets  {SU3 SU2 SU1}
 # SUON D C B A VDD
@@ -412,7 +412,7 @@ rail $ntie_y [expr {$trunk(VDD) - 0.2}] 9.2
 via2 $trunk(VDD) $ntie_y
 
 # ---------------------------------------------------------------------------
-# MIM capacitors: CP (VPG to VDD) and C1 (VPB to VDD)
+# MIM capacitors CP and C1
 # ---------------------------------------------------------------------------
 
 # C1 left of the trunks

@@ -9,8 +9,8 @@ import klayout.db as db
 GATPOLY   = (5, 0)
 POLYRES   = (128, 0)
 EXTBLOCK  = (111, 0)
-ENCLOSE   = 0.18          # Rppd.d: EXTBlock around the whole poly, heads included
-CLOSE_GAP = 0.155         # half of EXTB.b's 0.31 um space: narrower gaps are filled
+ENCLOSE   = 0.18          # Rppd.d, around the whole poly with its heads
+CLOSE_GAP = 0.155         # half of EXTB.b's 0.31 um space, so narrower gaps are filled
 
 
 def fail(message):

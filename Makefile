@@ -18,7 +18,7 @@ PRINTED  = grep -q -E '[:,] $(1)=[-0-9]' $(2) || { echo "make: the bench printed
 comma   := ,
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist sim stab noise sweep layout pex model-check datasheet check args
+.PHONY: all netlist sim stab noise sweep layout pex rules pictures model-check datasheet check args
 .NOTPARALLEL:
 
 all: netlist
@@ -79,28 +79,40 @@ crossings: netlist
 
 # Drawn cells: each layout/CELL.tcl places the kit's generators in Magic and writes build/layout/CELL.gds.
 # Magic leaves a Tcl error in its log and goes on, so the log is read as well as the GDS's presence.
+# An earlier run's .mag names generated subcells that were never saved, so each draw starts afresh.
 DRAWN   := aalca_ota aalca_comp aalca_bias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
-	@mkdir -p build/layout; rm -f $@
+	@mkdir -p build/layout; rm -f $@ build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@! grep -E -i '^error|invalid command|can.t read|wrong # args' build/layout/$*.log || { echo "make: Magic failed on layout/$*.tcl; see build/layout/$*.log" >&2; exit 1; }
 	@test -s $@ || { echo "make: Magic wrote no $@; see build/layout/$*.log" >&2; exit 1; }
-	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} layout/extblock.py $@
+	python3 layout/extblock.py $@
 
-# C-only extraction of each drawn cell into build/extracted/CELL.spice, by its own configuration.
+# The kit's LU.b and wide-line spacing rules, measured by the project's own script on each drawn cell.
+rules: layout
+	python3 layout/ihp_rules.py $(DRAWN:%=build/layout/%.gds)
+
+# The layout pictures of the datasheet (doc/layout_CELL.png), rendered with the kit's layer colours.
+pictures: layout
+	@for cell in $(DRAWN); do python3 doc/render_layout.py build/layout/$$cell.gds doc/layout_$$cell.png 800 || exit 1; done
+
+# Magic's C-only extraction of each drawn cell (build/extracted/CELL.spice, by the cell's own configuration),
+# then the NWell junctions that Magic leaves out: build/extracted/CELL.wells.spice, the netlist signed off.
 pex: layout netlist
-	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	@for cell in $(DRAWN); do signoff extract -D wells= signoff/$$cell.toml $$cell || exit 1; \
+	  python3 layout/well_junction.py build/layout/$$cell.gds build/extracted/$$cell.spice \
+	    build/extracted/$$cell.wells.spice || exit 1; done
 
 model-check datasheet:
 	@echo "make $@: not built yet (the architecture's step 4); see signoff/pending" >&2; exit 1
 
-# The test command: netlist and draw from source, the project's tests, every sign-off configuration whole, the
-# open list. Each cell drawn so far (layout/CELL.tcl) is drawn, since its configuration judges that GDS.
-check: netlist $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+# The test command: netlist and layout from source, the project's tests and rules, every sign-off
+# configuration whole, the open list.
+check: netlist layout rules pex
 	python3 -m pytest -q tests
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done

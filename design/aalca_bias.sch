@@ -187,5 +187,4 @@ C {lab_pin.sym} 2900 1330 0 0 {name=l94 lab=VDD}
 T {C1: cap_cmim 26u x 26u  1.0 pF VPB to VDD: holds the mirrors' VSG
 when VDD or a mirror drain moves; VPB settles to 0.1 %
 in 0.29 us (tt), 0.33 us (ss_cold) after a MODE change} 2940 1255 0 0 0.25 0.25 {}
-T {WIRE LOAD (an estimate until the cell is drawn; route 0.15 fF/um of Metal1 or Metal2)} -420 1500 0 0 0.3 0.3 {}
-T {CW1 VPB: 200 um from the VPB diode to M5 and M7 in aalca_ota and M8 in aalca_comp} -260 1630 0 0 0.25 0.25 {}
+T {WIRING: the drawn cell's C-only extraction replaces the wire-load estimate; the route to the op-amp and Mz's replica is estimated where the leaves are joined} -420 1500 0 0 0.3 0.3 {}

@@ -172,3 +172,29 @@ ss_hot and 1.62 mV offset sigma.
 - Cause: the kit's generator draws 0.28 x 0.29 um metal2 gate pads for L = 0.5 um, 0.081 um2.
 - Fix: the unused pad of a finger shorter than 0.72 um is lengthened by 0.3 um; the used one carries its
   stub to the gate track.
+
+## Step 3: extraction and the project's layout scripts
+
+### The extraction had no NWell junction (layout/well_junction.py)
+- Failed: Magic's C-only netlist of aalca_ota held 93 fF between TAIL and the nets drawn over the pair's
+  well, and nothing of the well's 458 um2 junction to the substrate, which the schematic's estimate had
+  carried (`signoff extract signoff/aalca_ota.toml aalca_ota`). With 75 fF put back on TAIL by hand, the phase margin at ff_cold fast
+  fell from 61.15 to 60.28 deg and settling at ss_hot fast stayed at 161.2 ns (`signoff sim` of stab and
+  settle at those corners, the three drawn leaves extracted).
+- Cause: the kit's Magic extraction rules give the NWell no capacitance to the substrate.
+- Fix: `make pex` adds each well's junction to Magic's netlist, 0.0701 fF/um2 and 0.471 fF/um of edge (the
+  kit's NWell-to-substrate diode at zero bias, its largest value), on the well's net as the taps and metal
+  reach a label. The configurations sign off that netlist (signoff's `extracted` key).
+
+### A second draw wrote an empty layout (Makefile)
+- Failed: `make build/layout/aalca_comp.gds` run twice wrote a GDS with empty device cells, and LVS of the
+  second one found no devices.
+- Cause: Magic's `load` read the .mag that the first run saved, whose generated subcells were never saved.
+- Fix: each draw deletes the cell's .mag first, in the layout scripts and in the Makefile's recipe.
+
+### Two wide lines side by side read clean (layout/ihp_rules.py)
+- Failed: the test case of two 6 um TopMetal2 lines 4 um apart over 60 um reported no violation of the
+  5 um rule (`python3 -m pytest tests/test_ihp_rules.py`).
+- Cause: the spacing check ran between each metal and its own wide part with shielding on, so a wide line's
+  twin edge in the wide set hid the other line.
+- Fix: the check runs unshielded; a Metal1 case of two wide lines was added beside it.

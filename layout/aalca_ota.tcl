@@ -58,35 +58,54 @@ proc ring {diffusion contact net x1 y1 x2 y2 width} {
     lappend rings [list $net $x1 $y1 $x2 $y2 $width]
 }
 
-# one finger, centred
+# one device, centred
 # The generator puts the lower left of the device's bounding box (NWell for PMOS, active and poly
 # for NMOS) at the box; the check below catches a generator that places otherwise.
-proc finger {device name w l cx cy} {
+proc device_at {device name w l nf cx cy} {
+    set reach [expr {($nf - 1) * ($l + 0.38) / 2.0 + $l / 2.0}]
     if {$device eq "sg13_hv_pmos"} {
-        set hx [expr {$l / 2.0 + 0.96}]
+        set hx [expr {$reach + 0.96}]
         set hy [expr {$w / 2.0 + 0.62}]
     } else {
-        set hx [expr {$l / 2.0 + 0.34}]
+        set hx [expr {$reach + 0.34}]
         set hy [expr {$w / 2.0 + 0.37}]
     }
     set x [um [expr {$cx - $hx}]]
     set y [um [expr {$cy - $hy}]]
     box $x $y $x $y
-    magic::gencell sg13g2::$device $name w $w l $l nf 1 m 1 guard 0
+    magic::gencell sg13g2::$device $name w $w l $l nf $nf m 1 guard 0
     lassign [box values] bx1 by1 bx2 by2
     if {abs(($bx1 + $bx2) / 2.0 - $cx) > 0.003 || abs(($by1 + $by2) / 2.0 - $cy) > 0.003} {
-        error "finger $name: placed at [box values], centre ($cx, $cy) wanted"
+        error "device $name: placed at [box values], centre ($cx, $cy) wanted"
     }
 }
 
-# row of fingers
+# half width of a unit's diffusion
+proc unit_half {l nf} {
+    return [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
+}
+
+# half width of a row of units
+proc row_half {l pattern units gap} {
+    set width [expr {-$gap}]
+    foreach letter $pattern {
+        set width [expr {$width + 2 * [unit_half $l [dict get $units $letter]] + $gap}]
+    }
+    return [expr {$width / 2.0}]
+}
+
+# row of units, centred on x = 0
 # roles:  letter -> {drain gate source}
+# units:  letter -> fingers of one generator device
 # tracks: net -> {y offset, x1, x2} of its metal3 track through the row
 # gates:  the same for gate tracks beyond the pads (side: +1 top pads, -1 bottom pads)
-# A finger whose gate has no track is a dummy: its gate is tied to its source on metal2.
-proc fet_row {device prefix w l x0 cy pitch pattern roles tracks gates side} {
-    set hw [expr {$w / 2.0}]
-    set hl [expr {$l / 2.0}]
+# Diffusion strips alternate source and drain from a source at the left, so a unit of several
+# fingers has its drains on inner shared strips; a one-finger unit has its drain at the left.
+# A unit whose gate has no track is a one-finger dummy: its gate is tied to its source on metal2.
+proc fet_row {device prefix w l gap cy pattern units roles tracks gates side} {
+    set hw    [expr {$w / 2.0}]
+    set hl    [expr {$l / 2.0}]
+    set pitch [expr {$l + 0.38}]
 
     # tracks
     dict for {net spec} $tracks {
@@ -98,45 +117,57 @@ proc fet_row {device prefix w l x0 cy pitch pattern roles tracks gates side} {
         track $net [expr {$cy + $dy}] $x1 $x2
     }
 
-    # fingers
+    # units
+    set left [expr {-[row_half $l $pattern $units $gap]}]
     set i 0
     foreach letter $pattern {
-        set cx [expr {$x0 + $i * $pitch}]
+        set nf   [dict get $units $letter]
+        set half [unit_half $l $nf]
+        set cx   [expr {$left + $half}]
+        set left [expr {$left + 2 * $half + $gap}]
         lassign [dict get $roles $letter] drain gate source
-        finger $device ${prefix}_$i $w $l $cx $cy
+        device_at $device ${prefix}_$i $w $l $nf $cx $cy
 
-        # drain and source strips to their tracks
-        set dx1 [expr {$cx - $hl - 0.29}]
-        set sx1 [expr {$cx + $hl + 0.09}]
-        foreach {net sx} [list $drain $dx1 $source $sx1] {
+        # diffusion strips to their tracks
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {$nf == 1} {
+                set net [expr {$k == 0 ? $drain : $source}]
+            } else {
+                set net [expr {$k % 2 ? $drain : $source}]
+            }
+            set sx [expr {$cx + ($k - $nf / 2.0) * $pitch - 0.1}]
             set ty [expr {$cy + [lindex [dict get $tracks $net] 0]}]
             rect via2 $sx [expr {$ty - 0.18}] [expr {$sx + 0.2}] [expr {$ty + 0.18}]
         }
 
-        # gate pad
+        # gate pads
         set pad1 [expr {$cy + $side * ($hw + 0.075)}]
         set pad2 [expr {$cy + $side * ($hw + 0.365)}]
+        for {set f 0} {$f < $nf} {incr f} {
+            set gx [expr {$cx + ($f + 0.5 - $nf / 2.0) * $pitch}]
 
-        # The generator's metal2 gate pads of a short gate fall below the metal2 minimum area (M2.d),
-        # so the unused pad on the far side is lengthened.
-        if {$hl < 0.36} {
-            set far1 [expr {$cy - $side * ($hw + 0.075)}]
-            set far2 [expr {$cy - $side * ($hw + 0.665)}]
-            rect metal2 [expr {$cx - $hl + 0.11}] [expr {min($far1, $far2)}] [expr {$cx + $hl - 0.11}] [expr {max($far1, $far2)}]
-        }
-        if {[dict exists $gates $gate]} {
-            set half [expr {min(0.15, $hl - 0.11)}]
-            set ty   [expr {$cy + [lindex [dict get $gates $gate] 0]}]
-            set far  [expr {$ty + $side * 0.18}]
-            rect metal2 [expr {$cx - $half}] [expr {min($pad1, $far)}] [expr {$cx + $half}] [expr {max($pad1, $far)}]
-            rect via2 [expr {$cx - $half}] [expr {$ty - 0.18}] [expr {$cx + $half}] [expr {$ty + 0.18}]
-        } else {
-            if {$gate ne $source} {
-                error "fet_row $prefix: finger $i has gate $gate with no track"
+            # The generator's metal2 gate pads of a short gate fall below the metal2 minimum area (M2.d),
+            # so the unused pad on the far side is lengthened.
+            if {$hl < 0.36} {
+                set far1 [expr {$cy - $side * ($hw + 0.075)}]
+                set far2 [expr {$cy - $side * ($hw + 0.665)}]
+                rect metal2 [expr {$gx - $hl + 0.11}] [expr {min($far1, $far2)}] [expr {$gx + $hl - 0.11}] [expr {max($far1, $far2)}]
             }
-            set inner [expr {$cy + $side * ($hw - 0.5)}]
-            rect metal2 [expr {$cx - $hl + 0.11}] [expr {min($pad1, $pad2)}] [expr {$sx1 + 0.2}] [expr {max($pad1, $pad2)}]
-            rect metal2 $sx1 [expr {min($inner, $pad2)}] [expr {$sx1 + 0.2}] [expr {max($inner, $pad2)}]
+            if {[dict exists $gates $gate]} {
+                set stub [expr {min(0.15, $hl - 0.11)}]
+                set ty   [expr {$cy + [lindex [dict get $gates $gate] 0]}]
+                set far  [expr {$ty + $side * 0.18}]
+                rect metal2 [expr {$gx - $stub}] [expr {min($pad1, $far)}] [expr {$gx + $stub}] [expr {max($pad1, $far)}]
+                rect via2 [expr {$gx - $stub}] [expr {$ty - 0.18}] [expr {$gx + $stub}] [expr {$ty + 0.18}]
+            } else {
+                if {$gate ne $source || $nf != 1} {
+                    error "fet_row $prefix: unit $i has gate $gate with no track"
+                }
+                set sx1   [expr {$gx + $hl + 0.09}]
+                set inner [expr {$cy + $side * ($hw - 0.5)}]
+                rect metal2 [expr {$gx - $hl + 0.11}] [expr {min($pad1, $pad2)}] [expr {$sx1 + 0.2}] [expr {max($pad1, $pad2)}]
+                rect metal2 $sx1 [expr {min($inner, $pad2)}] [expr {$sx1 + 0.2}] [expr {max($inner, $pad2)}]
+            }
         }
         incr i
     }
@@ -232,31 +263,32 @@ set x_vdd     21.5
 # ===========================================================================
 # Input pair M1 (A), M2 (B)
 # ===========================================================================
-# 5u/1u fingers, TAIL well and ring
+# two-finger 5u/1u units with the drain between their fingers, TAIL well and ring
+# Rows of six units: A at 1, 4, 5 above 2, 3, 6 puts both centroids at the array's centre.
 
-set pitch  2.0
-set x0     [expr {-6.5 * $pitch}]
-set end    [expr {7.0 * $pitch}]
-set ring_x [expr {6.5 * $pitch + 0.84 + 0.52}]
+set units  {A 2 B 2 D 1}
 set roles  {A {N1 INP TAIL} B {NMIR INN TAIL} D {TAIL TAIL TAIL}}
+set half   [row_half 1 {D A B B A A B D} $units 0.32]
+set end    [expr {$half + 0.25}]
+set ring_x [expr {$half + 0.52}]
 set tracks [dict create \
     N1   [list  1.4 [expr {$x_n1 - 0.25}]     $end] \
     TAIL [list  0.0 [expr {$x_tail_l - 0.25}] [expr {$x_tail_r + 0.25}]] \
     NMIR [list -1.4 [expr {-$end}]            [expr {$x_nmir + 0.25}]]]
 
 # row A, gate pads on top
-# D A B B A A B B A A B B A D
+# D A B B A A B D
 set gates [dict create \
     INP [list 3.5 [expr {$x_inp - 0.25}] $end] \
     INN [list 4.3 [expr {-$end}]         [expr {$x_inn + 0.25}]]]
-fet_row sg13_hv_pmos pair_a 5 1 $x0 $y_pair_a $pitch {D A B B A A B B A A B B A D} $roles $tracks $gates 1
+fet_row sg13_hv_pmos pair_a 5 1 0.32 $y_pair_a {D A B B A A B D} $units $roles $tracks $gates 1
 
 # row B, gate pads below
-# D B A A B B A A B B A A B D
+# D B A A B B A D
 set gates [dict create \
     INN [list -3.5 [expr {-$end}]         [expr {$x_inn + 0.25}]] \
     INP [list -4.3 [expr {$x_inp - 0.25}] $end]]
-fet_row sg13_hv_pmos pair_b 5 1 $x0 $y_pair_b $pitch {D B A A B B A A B B A A B D} $roles $tracks $gates -1
+fet_row sg13_hv_pmos pair_b 5 1 0.32 $y_pair_b {D B A A B B A D} $units $roles $tracks $gates -1
 
 # well and TAIL ring
 # The ring hugs the fingers (0.52 um of diffusion space): the well's area and edge load TAIL.
@@ -271,11 +303,11 @@ rect nwell [expr {-$ring_x - 1.12}] [expr {$y_pair_b - $ring_y - 1.12}] [expr {$
 # ===========================================================================
 # 3u/3u fingers, VSS ring
 
-set pitch  4.2
-set x0     [expr {-2.5 * $pitch}]
-set end    [expr {3.0 * $pitch}]
-set ring_x [expr {2.5 * $pitch + 1.84 + 1.5}]
+set units  {A 1 B 1 D 1}
 set roles  {A {NMIR NMIR VSS} B {N1 NMIR VSS} D {VSS VSS VSS}}
+set half   [row_half 3 {D A B B A D} $units 0.52]
+set end    [expr {$half + 0.26}]
+set ring_x [expr {$half + 1.5}]
 set tracks [dict create \
     NMIR [list  0.9 [expr {-$end}]         [expr {$x_nmir + 0.25}]] \
     N1   [list  0.0 [expr {$x_n1 - 0.25}]  $end] \
@@ -283,27 +315,27 @@ set tracks [dict create \
 set gates [dict create NMIR [list 2.5 [expr {-$end}] [expr {$x_nmir + 0.25}]]]
 
 # D A B B A D
-fet_row sg13_hv_nmos mirror 3 3 $x0 $y_mirror $pitch {D A B B A D} $roles $tracks $gates 1
+fet_row sg13_hv_nmos mirror 3 3 0.52 $y_mirror {D A B B A D} $units $roles $tracks $gates 1
 
 ring hvpsd hvpsc VSS [expr {-$ring_x - 0.5}] [expr {$y_mirror - 3.5}] [expr {$ring_x + 0.5}] [expr {$y_mirror + 3.7}] 0.5
 
 # ===========================================================================
 # Second stage M6
 # ===========================================================================
-# 2.5u/0.5u fingers, VSS ring
+# one 12-finger 2.5u/0.5u device, VSS ring
 
-set pitch  1.7
-set x0     [expr {-5.5 * $pitch}]
-set end    [expr {6.0 * $pitch}]
-set ring_x [expr {5.5 * $pitch + 0.59 + 1.5}]
+set units  {M 12}
 set roles  {M {OUT N1 VSS}}
+set half   [row_half 0.5 {M} $units 0]
+set end    [expr {$half + 0.25}]
+set ring_x [expr {$half + 1.5}]
 set tracks [dict create \
     OUT [list  0.6 [expr {$x_out - 0.25}] $end] \
     VSS [list -0.6 [expr {$x_vss - 0.25}] $end]]
 set gates [dict create N1 [list 2.3 [expr {$x_n1 - 0.25}] $end]]
 
-# M M M M M M M M M M M M
-fet_row sg13_hv_nmos m6 2.5 0.5 $x0 $y_m6 $pitch {M M M M M M M M M M M M} $roles $tracks $gates 1
+# S D S D S D S D S D S D S
+fet_row sg13_hv_nmos m6 2.5 0.5 0 $y_m6 {M} $units $roles $tracks $gates 1
 
 ring hvpsd hvpsc VSS [expr {-$ring_x - 0.5}] [expr {$y_m6 - 3.25}] [expr {$ring_x + 0.5}] [expr {$y_m6 + 3.5}] 0.5
 
@@ -312,32 +344,34 @@ ring hvpsd hvpsc VSS [expr {-$ring_x - 0.5}] [expr {$y_m6 - 3.25}] [expr {$ring_
 # ===========================================================================
 # one NWell, VDD ring
 
-set pitch 2.2
-
-# load M7, 7u/1u fingers
-set end    [expr {5.0 * $pitch}]
+# load M7, one 10-finger 7u/1u device
+set units  {L 10}
 set roles  {L {OUT VPB VDD}}
+set half_l [row_half 1 {L} $units 0]
+set end    [expr {$half_l + 0.25}]
 set tracks [dict create \
     OUT [list  1.5 [expr {$x_out - 0.25}] $end] \
     VDD [list -1.5 [expr {-$end}]         [expr {$x_vdd + 0.25}]]]
 set gates [dict create VPB [list 4.5 [expr {-$end}] [expr {$x_vpb + 0.25}]]]
 
-# L L L L L L L L L L
-fet_row sg13_hv_pmos m7 7 1 [expr {-4.5 * $pitch}] $y_m7 $pitch {L L L L L L L L L L} $roles $tracks $gates 1
+# S D S D S D S D S D S
+fet_row sg13_hv_pmos m7 7 1 0 $y_m7 {L} $units $roles $tracks $gates 1
 
-# tail M5, 10u/1u fingers
-set end    [expr {2.5 * $pitch}]
+# tail M5, one 5-finger 10u/1u device
+set units  {T 5}
 set roles  {T {TAIL VPB VDD}}
+set half_t [row_half 1 {T} $units 0]
+set end    [expr {$half_t + 0.25}]
 set tracks [dict create \
     TAIL [list  2.0 [expr {-$end}] [expr {$x_tail_r + 0.25}]] \
     VDD  [list -2.0 [expr {-$end}] [expr {$x_vdd + 0.25}]]]
 set gates [dict create VPB [list 6.0 [expr {-$end}] [expr {$x_vpb + 0.25}]]]
 
-# T T T T T
-fet_row sg13_hv_pmos m5 10 1 [expr {-2.0 * $pitch}] $y_m5 $pitch {T T T T T} $roles $tracks $gates 1
+# S D S D S D
+fet_row sg13_hv_pmos m5 10 1 0 $y_m5 {T} $units $roles $tracks $gates 1
 
 # well and VDD ring
-set ring_x [expr {4.5 * $pitch + 0.84 + 1.5}]
+set ring_x [expr {max($half_l, $half_t) + 1.5}]
 ring hvnsd hvnsc VDD [expr {-$ring_x - 0.5}] [expr {$y_m7 - 5.5}] [expr {$ring_x + 0.5}] [expr {$y_m5 + 7.0}] 0.5
 rect nwell [expr {-$ring_x - 1.12}] [expr {$y_m7 - 6.12}] [expr {$ring_x + 1.12}] [expr {$y_m5 + 7.62}]
 

@@ -172,3 +172,47 @@ ss_hot and 1.62 mV offset sigma.
 - Cause: the kit's generator draws 0.28 x 0.29 um metal2 gate pads for L = 0.5 um, 0.081 um2.
 - Fix: the unused pad of a finger shorter than 0.72 um is lengthened by 0.3 um; the used one carries its
   stub to the gate track.
+
+### One-finger devices doubled the drain junctions (layout/aalca_ota.tcl)
+- Failed: with all three drawn cells extracted, their NWell junctions and the route estimates in, the phase
+  margin read 60.27 deg at ff_cold fast (`signoff sim signoff/aalca.toml stab --corner ff_cold --at fast=1`,
+  against 64.1 deg on the schematic) and 55.69 deg at the crossing ff_hot_low slow
+  (`signoff sim bench/crossings.toml stab --corner ff_hot_low --at fast=0`), 0.69 deg above the 55 deg
+  limit. Both runs were on the one-finger drawing of commit 10d2f1e.
+- Cause: each finger was its own generator instance with its own drain and source diffusion, so every 5u/1u
+  pair finger's drain carried ad = 1.7 um2 and pd = 10.68 um, about twice what a shared diffusion gives.
+  The drain junctions on N1 and NMIR summed to 22.44 um2 and 141.5 um each, on OUT to 34.0 um2 and
+  215.0 um (`make pex`, build/extracted/aalca_ota.spice).
+- Fix: M6 (12 fingers), M7 (10) and M5 (5) are each one generator device, sources on the outer strips
+  and drains on the inner shared ones; the input pair is six two-finger units of M1 and six of M2, each
+  with its drain between its fingers, in a two-row common centroid (D A B B A A B D over D B A A B B A D),
+  with the dummies and TAIL ring as before. The mirror stays one-finger (D A B B A D).
+
+The table below compares the two drawings: commit 10d2f1e and the redraw of commit 33b932e. The junction
+rows sum the source and drain areas and perimeters on each net in build/extracted/aalca_ota.spice from
+`make pex` (dummies left out); the capacitance rows sum its C lines and those of aalca_ota.wells.spice,
+which `signoff run signoff/aalca_ota.toml` reports as aalca_ota.wiring_fF. The phase margins are those of
+the two stab runs named above.
+
+| Figure                                       |    One-finger | Shared diffusions |
+|----------------------------------------------|--------------:|------------------:|
+| N1 junction area, perimeter (um2, um)        |  22.44, 141.5 |       13.44, 77.9 |
+| NMIR junction area, perimeter (um2, um)      |  22.44, 141.5 |       13.44, 77.9 |
+| OUT junction area, perimeter (um2, um)       |  34.00, 215.0 |      19.00, 108.4 |
+| M1, M2 drain per finger, ad and pd           |  1.7p, 10.68u |      0.95p, 5.38u |
+| M6 drain per finger, ad and pd               |  0.85p, 5.68u |     0.475p, 2.88u |
+| M7 drain per finger, ad and pd               | 2.38p, 14.68u |      1.33p, 7.38u |
+| C lines of aalca_ota.spice (fF)              |         203.7 |             150.8 |
+| C lines of aalca_ota.wells.spice (fF)        |         373.7 |             293.7 |
+| aalca_ota.area_um2                           |        2572.6 |            2572.6 |
+| Phase margin, ff_cold fast (deg)             |         60.27 |             63.66 |
+| Phase margin, crossing ff_hot_low slow (deg) |         55.69 |             58.73 |
+
+- The wiring capacitance per net fell on N1 from 45.3 to 30.2 fF, on NMIR from 43.8 to 29.6 fF and on OUT
+  from 36.7 to 21.4 fF, because the narrower rows shorten the metal3 tracks. The NWell areas shrank from
+  457.6 to 402.6 um2 (TAIL) and from 661.1 to 478.5 um2 (VDD).
+- `signoff run signoff/aalca_ota.toml -j 2` passed (DRC, LVS, the open-loop gain row at its four corners,
+  and the planted pair fault caught by LVS); `make layout rules pex` is clean. The area stays 2572.6 um2,
+  because the spine columns, not the rows, set the cell's width.
+- `signoff sim signoff/aalca.toml settle --corner ss_hot --at fast=1` read t_settle_ns = 162.1 ns, and
+  163.6 ns at worst over its mismatch samples (limit 400 ns).

@@ -222,9 +222,10 @@ the two stab runs named above.
 ### The extraction had no NWell junction (layout/well_junction.py)
 - Failed: Magic's C-only netlist of aalca_ota held 93 fF between TAIL and the nets drawn over the pair's
   well, and nothing of the well's 458 um2 junction to the substrate, which the schematic's estimate had
-  carried (`signoff extract signoff/aalca_ota.toml aalca_ota`). With 75 fF put back on TAIL by hand, the phase margin at ff_cold fast
-  fell from 61.15 to 60.28 deg and settling at ss_hot fast stayed at 161.2 ns (`signoff sim` of stab and
-  settle at those corners, the three drawn leaves extracted).
+  carried (`signoff extract signoff/aalca_ota.toml aalca_ota`). With 75 fF put back on TAIL by hand, the
+  phase margin at ff_cold fast fell from 61.15 to 60.28 deg and settling at ss_hot fast stayed at
+  161.2 ns (`signoff sim` of stab and settle at those corners, the three drawn leaves extracted, the
+  op-amp in its first, one-finger drawing).
 - Cause: the kit's Magic extraction rules give the NWell no capacitance to the substrate.
 - Fix: `make pex` adds each well's junction to Magic's netlist, 0.0701 fF/um2 and 0.471 fF/um of edge (the
   kit's NWell-to-substrate diode at zero bias, its largest value), on the well's net as the taps and metal

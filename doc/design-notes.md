@@ -243,3 +243,14 @@ the two stab runs named above.
 - Cause: the spacing check ran between each metal and its own wide part with shielding on, so a wide line's
   twin edge in the wide set hid the other line.
 - Fix: the check runs unshielded; a Metal1 case of two wide lines was added beside it.
+
+### The start-up fault broke the extraction instead of the start-up (tests/faults/no_startup.patch)
+- Failed: with aalca_bias drawn, the planted start-up fault read "not an extraction of this cell" in every
+  run of the startup bench (12 NMOS and 7 PMOS in the layout against 10 and 3 in the schematic), so nothing
+  went from pass to fail (`bash .ci/run` on a clean clone of commit 4fc390c).
+- Cause: the patch still removed the start-up leg from the schematic alone, while the bench now simulates
+  the bias from its layout.
+- Fix: the patch removes the leg from the layout script too, and its build draws and extracts the copy
+  (`make netlist layout pex`). On a patched copy, LVS of aalca_bias matched and the startup bench read
+  250 us, the run's length, for both starts at tt fast (`signoff sim signoff/aalca.toml startup`).
+

@@ -41,44 +41,67 @@ the noise figures.
 
 ## Results
 
-From `bash .ci/run` (`make check`) on a clean clone, 2026-12-25: signoff's spec/table.md of that run. Every
-block is simulated from its schematic, and every leaf carries its estimated wire loads (route, the pair's
-NWell, the MIM bottom plates); nothing is drawn or extracted yet, so no row is signed off on the extracted
-core. Worst value over the specification's corners tt, ss_hot, ss_cold, ff_cold and the row's modes.
+From `bash .ci/run` on a clean clone of commit 1292516, 2026-12-25: signoff's spec/table.md and values.csv
+of that run. The three drawn leaves (aalca_ota, aalca_comp, aalca_bias) are simulated from the C-only
+extraction of their layouts, with the NWell junctions that Magic leaves out added by `make pex`; aalca_fb
+stays schematic with its wire-load estimates, and the routes between the leaves are estimates ("AALCA design
+notes", step 3). signoff prints these figures as "met on the schematic" because one leaf is still
+schematic; the table gives the netlists that were simulated. Worst value over the specification's corners
+tt, ss_hot, ss_cold, ff_cold and the row's modes.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| settle_fast: 0.1% settling, fast mode | <= 400 ns | 160.1 ns | ss_hot | met on the schematic |
-| settle_slow: 0.1% settling, slow mode | <= 1600 ns | 429.2 ns | ss_cold | met on the schematic |
-| phase_margin, worse of amplify and reset phases, both modes | >= 55 deg | 64.1 deg | ff_cold, fast, reset phase | met on the schematic |
-| dc_gain, open loop | >= 66 dB | 79.9 dB | ss_hot, fast | met on the schematic |
-| noise_fast, input-referred 1 kHz-10 MHz (an estimate: reset kT/C omitted) | <= 100 uV | 68.6 uV | ss_hot | met on the schematic |
-| offset_sigma, 30 fixed-seed mismatch samples | <= 3 mV | 1.62 mV | tt | met on the schematic |
-| idd_fast, supply current with bias | <= 300 uA | 147.5 uA | tt | met on the schematic |
-| bias_startup, worse of ramp and zero-current start | <= 150 us | 82.4 us | ss_cold, fast | met on the schematic |
-| model_settle, model against transistors | <= 15 % | none | | not built yet (open) |
-| psrr_100k (stretch) | >= 40 dB | 50.2 dB | ff_cold | met on the schematic |
-| noise_slow, 1 kHz-2.5 MHz (stretch; an estimate) | <= 150 uV | 53.6 uV | ss_hot | met on the schematic |
+| row | limit | worst | where | netlists | status |
+|---|---|---|---|---|---|
+| settle_fast: 0.1% settling, fast mode | <= 400 ns | 162.1 ns | ss_hot | extracted core | met |
+| settle_slow: 0.1% settling, slow mode | <= 1600 ns | 435.5 ns | ss_cold | extracted core | met |
+| phase_margin, worse of amplify and reset phases, both modes | >= 55 deg | 63.66 deg | ff_cold, fast, reset phase | extracted core | met |
+| dc_gain, open loop | >= 66 dB | 79.9 dB | ss_hot, fast | schematic (signoff/aalca_schematic.toml) | met |
+| dc_gain, the locked row | >= 66 dB | 79.5 dB | ss_hot, fast | extracted core | met |
+| noise_fast, input-referred 1 kHz-10 MHz (an estimate: reset kT/C omitted) | <= 100 uV | 67.7 uV | ss_hot | extracted core | met |
+| offset_sigma, 30 fixed-seed mismatch samples | <= 3 mV | 0.95 mV | tt | extracted core | met |
+| idd_fast, supply current with bias | <= 300 uA | 143.3 uA | tt | extracted core | met |
+| bias_startup, worse of ramp and zero-current start | <= 150 us | 86.0 us | ss_cold, slow | extracted core | met |
+| model_settle, model against transistors | <= 15 % | none | | | not built yet (open) |
+| psrr_100k (stretch) | >= 40 dB | 49.8 dB | ff_cold | extracted core | met |
+| noise_slow, 1 kHz-2.5 MHz (stretch; an estimate) | <= 150 uV | 53.5 uV | ss_hot | extracted core | met |
+
+The offset sigma fell from 1.62 mV on the schematic to 0.95 mV on the extracted core because the kit draws
+its width and length mismatch once a device instance with a sigma that does not shrink with size, and the
+extraction holds the pair as 24 one-finger devices where the schematic has two ("AALCA design notes", step 3).
 
 The project's own rows and goal, from the same run:
 
-| row | limit | worst | where | status |
+| row | limit | worst | where | netlists | status |
+|---|---|---|---|---|---|
+| settle_fast_tt, the figure of merit's settling time | <= 400 ns | 135.1 ns | tt | extracted core | met |
+| settle_charge_pc, t_settle_fast x idd_fast at tt (goal) | <= 22 pC | 19.4 pC | tt | extracted core | met (19.7 pC on the schematic, 43.2 pC in the first cut) |
+| settle_fast_mismatch, 10 fixed-seed samples, each | <= 400 ns | 136.4 ns | tt | extracted core | met |
+| reset_pedestal, magnitude | <= 15 mV | 3.32 mV | ff_cold, slow | extracted core | met |
+| mode_change_reset (stretch), reset needed after a MODE change | <= 1 us | 0.21 us | ss_hot, into slow | extracted core | met |
+| ota_gain, the op-amp alone on a bench bias | >= 66 dB | 79.3 dB | ss_hot, fast | extracted aalca_ota | met |
+| comp_rz, Rz over (1/gm6)(1 + CL/Cc) | 0.8 to 1.25 | 1.245 | ss_cold, fast | extracted aalca_comp | met |
+| bias_start, the bias alone from a supply ramp | <= 150 us | 86.4 us | ss_cold, fast | extracted aalca_bias | met |
+
+Both planted faults were caught in the same run: the start-up leg removed from the bias's schematic and
+layout failed bias_startup at every corner and mode (250 us, the run's length), and one input-pair unit's
+drain taken to the other side failed LVS of aalca_ota. A MODE change made while RST is low shifts the held
+output by 33 to 47 mV (the mode bench's dv_mode_mv in step 2), so MODE must change only while RST is high.
+
+The drawn cells, from the same run (signoff/aalca_ota.toml, aalca_comp.toml, aalca_bias.toml): each has
+zero DRC errors in the kit's deck, matches its schematic in LVS, and measures clean on the project's own LU.b
+and wide-line spacing script (`make rules`). wiring_fF is the capacitance of the netlist signed off, Magic's
+wiring with the NWell junctions (shown apart).
+
+| cell | area_um2 | wiring_fF | of which NWell junctions | layout |
 |---|---|---|---|---|
-| settle_fast_tt, the figure of merit's settling time | <= 400 ns | 133.2 ns | tt | met on the schematic |
-| settle_charge_pc, t_settle_fast x idd_fast at tt (goal) | <= 22 pC | 19.7 pC | tt | met (43.2 pC in the first cut) |
-| settle_fast_mismatch, 10 fixed-seed samples, each | <= 400 ns | 138.2 ns | tt | met on the schematic |
-| reset_pedestal, magnitude | <= 15 mV | 3.31 mV | ff_cold, slow | met on the schematic |
-| mode_change_reset (stretch), reset needed after a MODE change | <= 1 us | 0.21 us | ss_hot, into slow | met on the schematic |
+| aalca_ota | 2572.6 | 293.7 | 143.0 fF (the pair's well on TAIL 67.8 fF) | doc/layout_aalca_ota.png |
+| aalca_comp | 759.4 | 37.4 | 14.1 fF | doc/layout_aalca_comp.png |
+| aalca_bias | 3827.6 | 220.2 | 71.9 fF | doc/layout_aalca_bias.png |
 
-The planted fault (start-up leg removed) was caught by bias_startup in the same run: 250 us, the run's
-length, at every corner and mode. A MODE change made while RST is low shifts the held output by 33 to 47 mV
-(the mode bench's dv_mode_mv in that run), so MODE must change only while RST is high.
-
-Every bench at every corner in both modes is in the sweep record, "AALCA: every bench at every corner in
-both modes" (`make sweep` on 2026-12-25), and the corner crossings are in "AALCA: each block's shortest
-bench at the corner crossings" (`make crossings` on 2026-12-25): every row met there, with the least phase
-margin 59.8 deg (ff, 3.0 V, 85 C, slow mode). What is not met or not built yet is in signoff/pending, which
-`make check` prints: the drawn and extracted core, the real-number model, two planted faults and the
+Every bench at every corner in both modes on the schematics is in the sweep record, "AALCA: every bench at
+every corner in both modes" (`make sweep`, step 2), and the corner crossings on the drawn core are in
+"AALCA: each block's shortest bench at the corner crossings" (`make crossings` on 2026-12-25): every row met
+there, with the least phase margin 58.73 deg (ff, 3.0 V, 85 C, slow mode). What is not met or not built
+yet is in signoff/pending, which `make check` prints: the real-number model, the tail-current fault and the
 datasheet.
 
 ## Use
@@ -86,13 +109,19 @@ datasheet.
 On a fresh machine with the tools below, these do all the set-up themselves (they netlist the schematics):
 
     make sim MODE=fast CORNER=tt      # the whole amplifier at transistor level: its settling time, t_settle_ns
-    make check                        # the tests: netlist, pytest, signoff run on each configuration, the open list
+    make check                        # the tests: netlist, layout, rules, extraction, pytest, signoff run on
+                                      # each configuration, the open list
 
 Also `make stab MODE=slow` (phase margin by Tian's injection, loop closed at DC), `make noise MODE=fast`
 (input-referred .noise integrated over 1 kHz-10 MHz), `make mode MODE=fast` (the mode bench: reset time
 needed after a change into that mode) and `make sweep`. MODE is fast or slow; CORNER is one
-of tt, ss_hot, ss_cold, ff_cold; anything else stops with a message naming the valid values. `make layout`,
-`pex`, `model-check` and `datasheet` are not built yet and say so.
+of tt, ss_hot, ss_cold, ff_cold; anything else stops with a message naming the valid values.
+`model-check` and `datasheet` are not built yet and say so.
+
+`make layout` draws the three drawn leaves from their Magic scripts (layout/CELL.tcl) into build/layout/,
+`make rules` measures LU.b and the wide-line spacing rules on them with the project's own KLayout script,
+`make pex` extracts them (`signoff extract`, capacitance only) and adds the NWell junctions, and `make
+pictures` renders doc/layout_CELL.png.
 
 `make crossings` runs each block's shortest bench (startup, olgain, stab and settle, in the modes that their
 rows name) once at the corner crossings of bench/crossings.toml: slow and cold, fast and hot at 3.0 V, and
@@ -101,17 +130,20 @@ limits, and doc/crossings.md records the figures, misses and failed benches with
 is not part of `make check`, and the target fails when anything there failed.
 
 Measured on this machine (8 cores), 2026-12-25: `make sim MODE=fast CORNER=tt` took 5.2 s of wall time
-(netlists already made), and `bash .ci/run` on a clean clone 52.6 s.
+(netlists already made, step 2), and `bash .ci/run` on a clean clone of commit 1292516 took 1 min 49 s.
 
 ## Tools it needs
 
-ngspice (45), xschem (3.4.7) with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, GNU
-make, patch (the planted faults), and **signoff**, the project's sign-off command (`signoff help`). `make check` runs `signoff run` on
+ngspice (45), xschem (3.4.7) with the IHP SG13G2 kit under $PDK_ROOT, Magic (8.3) and netgen for layout and
+LVS, Python 3 with NumPy, pytest and the klayout module (the layout scripts), GNU make, patch (the planted
+faults), and **signoff**, the project's sign-off command (`signoff help`). `make check` runs `signoff run` on
 each configuration in signoff/; only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 everything that failed is on the open list (signoff/pending), and is not a sign-off.
 
 ## Layout of the project
 
-design/ (leaves and aalca.spice), bench/ (ngspice decks and their Python post steps), signoff/ (aalca.toml,
-the locked aalca.limits.toml, the open list), tests/ (pytest; cases/ holds the project's own test inputs, faults/ the planted faults),
+design/ (leaves and aalca.spice), layout/ (the Magic scripts of the drawn leaves, the rule and well-junction
+scripts), bench/ (ngspice decks and their Python post steps), signoff/ (aalca.toml, the locked
+aalca.limits.toml, one configuration for each drawn leaf, aalca_schematic.toml for the open-loop gain on the
+schematics, the open list), tests/ (pytest; cases/ holds the project's own test inputs, faults/ the planted faults),
 doc/ (the design review table, design notes, the sweep and crossings records), .ci/run (CI: installs what it uses, runs make check).

@@ -254,3 +254,37 @@ the two stab runs named above.
   (`make netlist layout pex`). On a patched copy, LVS of aalca_bias matched and the startup bench read
   250 us, the run's length, for both starts at tt fast (`signoff sim signoff/aalca.toml startup`).
 
+
+### What the extraction cost, per corner
+The three drawn leaves replaced their wire-load estimates with their extraction (Magic's C-only netlist
+with the NWell junctions added); the routes between the leaves, which no cell draws, are now estimates of
+their own in design/aalca.spice (N1 5 fF, OA 8 fF, INN 8 fF, VPB 30 fF at 0.15 fF/um). The table compares
+the schematic figures of step 2 ("AALCA: every bench at every corner in both modes", `make sweep`, wire
+loads in) with the extracted core in the CI run of commit 1292516 (`bash .ci/run` on a clean clone).
+Phase margin is the worse of the amplify and reset phases; the reset phase is the worse one everywhere.
+
+| corner  | settle fast (ns)   | settle slow (ns)   | phase margin fast (deg) | phase margin slow (deg) |
+|---------|-------------------:|-------------------:|------------------------:|------------------------:|
+| tt      | 133.2 -> 135.1     | 324.7 -> 329.6     | 68.58 -> 67.87          | 65.87 -> 64.73          |
+| ss_hot  | 160.1 -> 162.1     | 383.7 -> 387.6     | 71.65 -> 70.76          | 65.03 -> 63.87          |
+| ss_cold | 153.3 -> 155.3     | 429.2 -> 435.5     | 74.70 -> 73.88          | 70.57 -> 69.35          |
+| ff_cold | 110.1 -> 111.7     | 262.2 -> 267.4     | 64.11 -> 63.66          | 64.93 -> 63.93          |
+
+The extraction costs 1.6 to 2.0 ns of fast settling, 3.9 to 6.2 ns of slow settling, 0.4 to 0.9 deg in fast
+mode and 1.0 to 1.2 deg in slow mode. The figure of merit moved from 19.7 to 19.4 pC (135.1 ns x 143.3 uA),
+because idd_fast fell from 147.5 to 143.3 uA at tt: the drawn rppd is four 14.75 um segments in series,
+and their heads add resistance that the schematic's single 59 um resistor does not have (15.44 against
+15.23 kOhm at tt in a hand run of the kit's rppd, +1.4%, and the constant-gm current goes as 1/R^2). At the corner
+crossings the least phase margin is now 58.73 deg (ff, 3.0 V, 85 C, slow mode; `make crossings` on
+2026-12-25), against 59.8 deg on the schematic.
+
+### The offset sigma fell on the extracted core (aalca_ota)
+- Seen: offset_sigma read 0.95 mV over the 30 fixed-seed samples on the extracted core, against 1.62 mV on
+  the schematic in step 2 (CI run of commit 1292516). Nothing failed, but the lower figure needs a reason.
+- Cause: the kit draws each device's width and length with a fixed sigma (the agauss on w and l in its
+  mismatch models), apart from the Pelgrom-scaled threshold and mobility terms. The schematic's M1 and M2 are
+  one 12-finger instance each and take one such draw; the extraction holds them as 24 one-finger devices,
+  whose independent draws average down.
+- Fix: none needed. The drawn figure is the one signed off, and the schematic's stays in the step 2
+  records; the physical width and length variation of a wide device averages over its width as the
+  extraction's does.

@@ -113,8 +113,11 @@ figures of the rows are in the README's results table, with the run that made th
        worst reset-phase margin from 64.7 to 62.9 deg
      - serious
      - commented wire-load capacitors in every leaf, from route length at 0.15 fF/um, the pair's NWell and
-       the MIM bottom plates; a drawn cell drops its own once its extraction is simulated
-     - every row rerun with them (``make check``, ``make sweep``)
+       the MIM bottom plates; a drawn cell drops its own once its extraction is simulated. Since step 3 the
+       drawn leaves are simulated from their extraction, to which ``make pex`` adds the NWell junctions that
+       Magic leaves out, and the routes between the leaves are estimated where they are joined
+     - every row rerun with them (``make check``, ``make sweep``); the well junctions by
+       tests/test_well_junction.py
      - built
    * - RV2
      - bench/startup.py crashes on a late start, and a cut record prints a figure; the loop-gain and noise

@@ -11,7 +11,7 @@ VDD   vdd  0 PWL(0 0 100u {vdd})
 EMODE mode 0 vdd 0 {fast}
 XBIAS vdd vss mode vpb aalca_bias
 
-* VPB load, copies of the gates it drives: the OTA's M5 and M7 and the comparator's M8
+* VPB load, copies of the gates it drives: the op-amp's M5 and M7 and the compensation's M8
 XM5  vss vpb vdd vdd sg13_hv_pmos w=50u   l=1u ng=5  m=1
 XM7  d7  vpb vdd vdd sg13_hv_pmos w=70u   l=1u ng=10 m=1
 XM8  vss vpb vdd vdd sg13_hv_pmos w=5.83u l=1u ng=1  m=1

@@ -16,9 +16,10 @@ TAIL      = 0.10                       # final current: mean over the last 10% o
 STARTS    = (("ramp", 1), ("held", 2))
 
 
-def start_time(time, current, design_ua):
-    """(start time in us, why the run's length is scored, or '')."""
-    final = float(np.mean(current[time >= time[-1] * (1 - TAIL)]))
+def start_time(time, current, design_ua, tail=TAIL):
+    """(start time in us, why the run's length is scored, or ''); the final current is the mean over the
+    run's last fraction tail."""
+    final = float(np.mean(current[time >= time[-1] * (1 - tail)]))
     run_us = time[-1] * 1e6
 
     # A dead bias sits within 10% of its own leakage, so a final value under half the design current

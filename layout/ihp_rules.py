@@ -14,6 +14,8 @@ import sys
 
 import klayout.db as db
 
+from gds_top import LayoutError, read_top
+
 # GDS layers (the kit's layer table)
 ACTIV       = (1, 0)
 CONT        = (6, 0)
@@ -49,25 +51,9 @@ SPACING_RULES = [
 ]
 
 
-class Unmeasurable(Exception):
-    pass
-
-
 # ---------------------------------------------------------------------------
-# Layout reading
+# Layers
 # ---------------------------------------------------------------------------
-
-def read_top(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise Unmeasurable(f"cannot read {path}: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Unmeasurable(f"{path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
-
 
 def flat(layout, top, layer):
     index = layout.find_layer(*layer)
@@ -134,7 +120,7 @@ def measure(path):
     layout, top = read_top(path)
     layers = [ACTIV] + list(METALS.values())
     if all(flat(layout, top, layer).is_empty() for layer in layers):
-        raise Unmeasurable(f"{path}: no Activ and no metal in {top.name}")
+        raise LayoutError(f"{path}: no Activ and no metal in {top.name}")
 
     failed = 0
     far, note = tie_distance(layout, top)
@@ -164,7 +150,7 @@ def main(paths):
         try:
             if measure(path):
                 status = max(status, 1)
-        except Unmeasurable as error:
+        except LayoutError as error:
             print(f"ihp_rules: {error}", file=sys.stderr)
             status = 2
     print("ihp_rules:", {0: "clean", 1: "VIOLATIONS", 2: "NOT MEASURED"}[status])

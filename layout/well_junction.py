@@ -17,6 +17,8 @@ import sys
 
 import klayout.db as db
 
+from gds_top import LayoutError, read_top
+
 # the kit's NWell-to-substrate junction (diode model doutcaparea_mod), zero bias
 AREA_FF_PER_UM2 = 0.07013
 EDGE_FF_PER_UM  = 0.4713
@@ -37,15 +39,10 @@ class Unusable(Exception):
 # ---------------------------------------------------------------------------
 
 def well_nets(path):
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except Exception as error:
-        raise Unusable(f"cannot read {path}: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Unusable(f"{path} has {len(tops)} top cells, not one")
-    top = tops[0]
+        layout, top = read_top(path)
+    except LayoutError as error:
+        raise Unusable(str(error))
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 

@@ -25,6 +25,22 @@ def cut_last_number(text):
     return text[: text.rindex("e")]
 
 
+# wrdata tables (wr_singlescale, wr_vecnames, numdgt 10)
+
+def wrdata_text(names, *columns):
+    lines = ["".join(f" {name:<17s}" for name in names)]
+    for row in zip(*columns):
+        lines.append("".join(f"{value: .10e} " for value in row))
+    return "\n".join(lines) + "\n"
+
+
+def cut_at_time(text, stop):
+    """The table's header and its rows up to time stop (s): a record cut short."""
+    lines = text.split("\n")[:-1]
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= stop * (1 + 1e-9)]
+    return "\n".join(kept) + "\n"
+
+
 # writing the cases
 
 def write_files(here, cases):

@@ -14,7 +14,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from case_tools import replace_field, write_files  # noqa: E402
+from case_tools import cut_at_time, replace_field, wrdata_text, write_files  # noqa: E402
 
 US      = 1e-6
 STOP    = 250 * US      # the deck's tstop
@@ -38,10 +38,7 @@ def settled_us(start_us, tau_us):
 
 
 def table_text(t, current, names=("time", "i7")):
-    lines = ["".join(f" {name:<17s}" for name in names)]
-    for row in zip(t, current):
-        lines.append("".join(f"{value: .10e} " for value in row))
-    return "\n".join(lines) + "\n"
+    return wrdata_text(names, t, current)
 
 
 def table(current):
@@ -50,9 +47,7 @@ def table(current):
 
 
 def cut_at(text, stop_us):
-    lines = text.split("\n")[:-1]
-    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= stop_us * US * (1 + 1e-9)]
-    return "\n".join(kept) + "\n"
+    return cut_at_time(text, stop_us * US)
 
 
 def build():

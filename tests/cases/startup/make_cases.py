@@ -14,7 +14,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from case_tools import replace_field, drop_field, write_files  # noqa: E402
+from case_tools import cut_at_time, drop_field, replace_field, wrdata_text, write_files  # noqa: E402
 NAMES = ("time", "ia", "ib")
 
 US      = 1e-6
@@ -53,10 +53,7 @@ def supply_ramp(t):
 # ---------------------------------------------------------------------------
 
 def table_text(t, ramp, held, names=NAMES):
-    lines = ["".join(f" {name:<17s}" for name in names)]
-    for row in zip(t, ramp, held):
-        lines.append("".join(f"{value: .10e} " for value in row))
-    return "\n".join(lines) + "\n"
+    return wrdata_text(names, t, ramp, held)
 
 
 def table(ramp, held):
@@ -65,13 +62,7 @@ def table(ramp, held):
 
 
 def cut_at(text, stop_us):
-    lines = text.split("\n")[:-1]
-    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= stop_us * US * (1 + 1e-9)]
-    return "\n".join(kept) + "\n"
-
-
-
-
+    return cut_at_time(text, stop_us * US)
 
 
 # ---------------------------------------------------------------------------

@@ -18,7 +18,7 @@ PRINTED  = grep -q -E '[:,] $(1)=[-0-9]' $(2) || { echo "make: the bench printed
 comma   := ,
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist sim stab noise sweep layout pex rules pictures model-check datasheet check args
+.PHONY: all netlist sim stab noise sweep layout pex rules pictures plots model-check datasheet signoff-all check args
 .NOTPARALLEL:
 
 all: netlist
@@ -107,8 +107,32 @@ pex: layout netlist
 	  python3 layout/well_junction.py build/layout/$$cell.gds build/extracted/$$cell.spice \
 	    build/extracted/$$cell.wells.spice || exit 1; done
 
-model-check datasheet:
+model-check:
 	@echo "make $@: not built yet (the architecture's step 4); see signoff/pending" >&2; exit 1
+
+# The datasheet's plots (doc/plot_*.png) from benches at the typical corner, nominal sample; not in make check.
+# signoff sim judges every row on whatever it ran, so its status is not the target's: plots.py fails when a
+# bench left no data.
+PLOTS := build/plots
+
+plots: pex
+	@mkdir -p $(PLOTS)
+	$(SIM) settle stab noise --corner tt --at fast=1 --samples 0 -j 2 --out $(PLOTS)/fast > $(PLOTS)/fast.log || true
+	$(SIM) noise --corner tt --at fast=0 --samples 0 --out $(PLOTS)/slow > $(PLOTS)/slow.log || true
+	python3 doc/plots.py --fast $(PLOTS)/fast --slow $(PLOTS)/slow
+
+# Every sign-off configuration whole, into build/signoff/NAME/.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+REPORTS := $(CONFIGS:signoff/%.toml=build/signoff/%/report.json)
+
+signoff-all: netlist layout pex
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j 2 || exit 1; done
+
+# doc/datasheet.md from the last sign-off run; a clean clone runs the sign-off first.
+datasheet:
+	@for report in $(REPORTS); do test -f $$report || { \
+	  echo "make datasheet: $$report is missing, so the sign-off runs first" >&2; $(MAKE) signoff-all || exit 1; break; }; done
+	python3 doc/datasheet.py --out doc/datasheet.md
 
 # The test command: netlist and layout from source, the project's tests and rules, every sign-off
 # configuration whole, the open list.

@@ -1,0 +1,754 @@
+# ---------------------------------------------------------------------------
+# datasheet.py: writes doc/datasheet.md from the last sign-off run
+# ---------------------------------------------------------------------------
+
+import argparse
+import csv
+import datetime
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+MAIN      = "aalca"
+SCHEMATIC = "aalca_schematic"
+DRAWN     = ["aalca_ota", "aalca_comp", "aalca_bias"]
+LEAVES    = ["aalca_bias", "aalca_ota", "aalca_comp", "aalca_fb"]
+
+PLOTS      = {"settling": "plot_settling.png", "loopgain": "plot_loopgain.png", "noise": "plot_noise.png"}
+LAYOUTS    = {cell: f"layout_{cell}.png" for cell in DRAWN}
+SCHEMATICS = {cell: f"schematic_{cell}.png" for cell in LEAVES}
+
+# The schematic pictures are still being drawn. Until they land, a missing one is listed in section 10
+# rather than failing the datasheet; every other linked picture must exist.
+NOT_YET_MADE = set(SCHEMATICS.values())
+
+TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+WHERE = re.compile(r"^(\w+) fast=([01])(?:,? (.+))?$")
+
+# units by a figure's suffix
+SUFFIX_UNITS = [
+    ("_ns", "ns"), ("_us", "us"), ("_mhz", "MHz"), ("_khz", "kHz"), ("_db", "dB"), ("_deg", "deg"),
+    ("_pct", "%"), ("_pf", "pF"), ("_ff", "fF"), ("_ua", "uA"), ("_na", "nA"), ("_mv", "mV"),
+    ("_uv", "uV"), ("_nv", "nV/sqrt(Hz)"), ("_pc", "pC"), ("_um2", "um2"), ("_v", "V"),
+]
+
+MODEL_NOT_RUN = (
+    "The model bench has not run. The real-number model and its bench are not built yet (section 10), "
+    "so no figure in this datasheet comes from the model, and the row model_settle is not measured."
+)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def unit_of(name):
+    # A transconductance ends in _us like a time in microseconds: gm names read as microsiemens.
+    if re.match(r"^gm\w*_us$", name):
+        return "uS"
+    for suffix, unit in SUFFIX_UNITS:
+        if name.endswith(suffix):
+            return unit
+    return ""
+
+
+def number(text, where):
+    if not NUMBER.match(text.strip()):
+        raise DatasheetError(f"{where}: {text.strip()!r} is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {text.strip()!r} is not finite")
+    return value
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise DatasheetError(f"{path} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+
+
+# ---------------------------------------------------------------------------
+# Configurations, includes followed
+# ---------------------------------------------------------------------------
+def read_config(path, seen=None, locked=False):
+    seen = seen or set()
+    path = Path(path).resolve()
+    if path in seen:
+        raise DatasheetError(f"{path} includes itself")
+    seen.add(path)
+    try:
+        config = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    result = {"corners": [], "rows": [], "goals": [], "benches": [], "cells": [], "drawn": []}
+    includes = config.get("include", [])
+    for included in [includes] if isinstance(includes, str) else includes:
+        more = read_config(ROOT / included, seen, locked=included.endswith(".limits.toml"))
+        for key in result:
+            result[key] += more[key]
+    result["corners"] += config.get("corner", [])
+    result["rows"] += [dict(row, locked=locked) for row in config.get("spec", [])]
+    result["goals"] += config.get("goal", [])
+    result["benches"] += [bench["name"] for bench in config.get("bench", [])]
+    result["cells"] += config.get("library", {}).get("cells", [])
+    result["drawn"] += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if config.get("kind") == "analog":
+        result["drawn"] += config.get("library", {}).get("cells", [])
+    return result
+
+
+# ---------------------------------------------------------------------------
+# One configuration's run: report.json, spec/table.md, spec/values.csv
+# ---------------------------------------------------------------------------
+def read_report(folder):
+    path = folder / "report.json"
+    try:
+        report = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is garbled: {error}") from None
+    for key in ("verdict", "figures", "checks"):
+        if key not in report:
+            raise DatasheetError(f"{path} has no {key}")
+    report["date"] = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    return report
+
+
+def read_table_md(path):
+    lines = read_text(path).splitlines()
+    if len(lines) < 2 or lines[0].strip() != TABLE_HEADER or not re.match(r"^\|(---\|)+$", lines[1].strip()):
+        raise DatasheetError(f"{path}: its header is not signoff's table header")
+    rows = []
+    for line_number, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip() for cell in line.strip().split("|")]
+        if len(cells) != 10 or cells[0] or cells[-1]:
+            raise DatasheetError(f"{path} line {line_number} is garbled: {line!r}")
+        about, limit, worst, unit, where, _, _, status = cells[1:-1]
+        if worst:
+            number(worst, f"{path} line {line_number}")
+        elif status != "not measured":
+            raise DatasheetError(f"{path} line {line_number}: no worst value, yet its status is {status!r}")
+        rows.append({"about": about, "limit": limit, "worst": worst, "unit": unit, "where": where,
+                     "status": status})
+    if not rows:
+        raise DatasheetError(f"{path} holds no row")
+    return rows
+
+
+def read_values(path):
+    text = read_text(path)
+    if not text.endswith("\n"):
+        raise DatasheetError(f"{path} is truncated: its last line has no line end")
+    values = {}
+    reader = csv.reader(text.splitlines())
+    if next(reader, None) != VALUES_HEADER:
+        raise DatasheetError(f"{path}: its header is not {','.join(VALUES_HEADER)}")
+    for fields in reader:
+        where = f"{path} line {reader.line_num}"
+        if len(fields) != len(VALUES_HEADER):
+            raise DatasheetError(f"{where} is garbled: {','.join(fields)!r}")
+        name, place, value, unit, netlist = fields
+        if not re.match(r"^\w+$", name) or not WHERE.match(place):
+            raise DatasheetError(f"{where} is garbled: {','.join(fields)!r}")
+        if netlist not in ("schematic", "configured", "layout"):
+            raise DatasheetError(f"{where}: unknown netlist {netlist!r}")
+        values.setdefault(name, []).append({"where": place, "value": number(value, where), "unit": unit,
+                                            "netlist": netlist})
+    return values
+
+
+def read_figures(path):
+    """Every `name = number` line of a bench's log, in order."""
+    figures = {}
+    for line in read_text(path).splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            figures[match[1]] = number(match[2], f"{path}: {match[1]}")
+    return figures
+
+
+def short_about(about):
+    depth = 0
+    for index, char in enumerate(about):
+        depth += {"(": 1, ")": -1}.get(char, 0)
+        if char == "," and depth == 0:
+            return about[:index]
+    return about
+
+
+def split_where(place):
+    match = WHERE.match(place)
+    if not match:
+        raise DatasheetError(f"cannot read the place {place!r}")
+    return match[1], "fast" if match[2] == "1" else "slow", match[3] or ""
+
+
+def source_of(config, row, netlist):
+    if row["figure"].startswith("model."):
+        return "model"
+    schematic = [cell for cell in config["cells"] if cell not in config["drawn"]]
+    if not config["drawn"]:
+        return "schematic"
+    if netlist == "schematic" and schematic:
+        return f"extracted layout and {', '.join(schematic)} schematic"
+    return "extracted layout"
+
+
+def same(a, b):
+    return abs(a - b) <= 1e-4 * max(abs(a), abs(b)) + 1e-12
+
+
+class Run:
+    """One configuration's sign-off run and its judged rows."""
+
+    def __init__(self, name, runs, configs):
+        self.name = name
+        self.folder = Path(runs) / name
+        self.config = read_config(Path(configs) / f"{name}.toml")
+        self.report = read_report(self.folder)
+        self.values = read_values(self.folder / "spec" / "values.csv")
+        self.rows = self.judge(read_table_md(self.folder / "spec" / "table.md"))
+
+    def judge(self, table):
+        by_about = {row["about"]: row for row in self.config["rows"]}
+        items = {item["name"]: item for item in self.report["checks"].get("spec", {}).get("items", [])}
+        rows = []
+        for line in table:
+            if line["about"] not in by_about:
+                raise DatasheetError(f"{self.name}: table row {line['about']!r} is no row of its configuration")
+            row = by_about[line["about"]]
+            entries = self.values.get(row["name"], [])
+            judged = dict(row, limit_text=f"{line['limit']} {line['unit']}".strip(), status=line["status"],
+                          run=self.name, pending=items.get(row["name"], {}).get("pending", ""),
+                          entries=entries)
+            if not line["worst"]:
+                if entries:
+                    raise DatasheetError(f"{self.name}: {row['name']} has values but no worst value")
+                judged.update(worst="", corner="", mode="", note="", source=source_of(self.config, row, ""))
+                rows.append(judged)
+                continue
+
+            # The table's worst value must be one of values.csv's, at the same place.
+            match = [entry for entry in entries if entry["where"] == line["where"]]
+            if not match or not same(match[0]["value"], float(line["worst"])):
+                raise DatasheetError(f"{self.name}: {row['name']}'s worst value {line['worst']} at "
+                                     f"{line['where']} is not in values.csv")
+            corner, mode, note = split_where(line["where"])
+            judged.update(worst=f"{line['worst']} {line['unit']}".strip(), corner=corner, mode=mode, note=note,
+                          source=source_of(self.config, row, match[0]["netlist"]))
+            rows.append(judged)
+
+        # every judged item of the report is in the table
+        names = {row["name"] for row in rows}
+        configured = {row["name"] for row in self.config["rows"]}
+        for name in items:
+            if name in configured and name not in names:
+                raise DatasheetError(f"{self.name}: report.json judges {name}, which spec/table.md lacks")
+        return rows
+
+    def row(self, name):
+        for row in self.rows:
+            if row["name"] == name:
+                return row
+        raise DatasheetError(f"{self.name}: the run has no row {name}")
+
+    def per_corner(self, name):
+        """{(corner, mode): value} of a row's entries."""
+        found = {}
+        for entry in self.row(name)["entries"]:
+            corner, mode, note = split_where(entry["where"])
+            if not note:
+                found[(corner, mode)] = entry["value"]
+        if not found:
+            raise DatasheetError(f"{self.name}: {name} has no value in values.csv")
+        return found
+
+    def date(self):
+        return self.report["date"].strftime("%Y-%m-%d %H:%M UTC")
+
+
+# ---------------------------------------------------------------------------
+# Pictures and the README's diagram
+# ---------------------------------------------------------------------------
+class Pictures:
+    def __init__(self, doc):
+        self.doc = Path(doc)
+        self.missing = []
+
+    def link(self, name, alt):
+        if not (self.doc / name).is_file():
+            if name not in NOT_YET_MADE:
+                raise DatasheetError(f"the picture {self.doc / name} is missing")
+            self.missing.append(name)
+        return f"![{alt}]({name})"
+
+
+def readme_parts(path):
+    """The README's block diagram and its list of blocks."""
+    lines = read_text(path).splitlines()
+    fences = [index for index, line in enumerate(lines) if line.startswith("```")]
+    if len(fences) < 2:
+        raise DatasheetError(f"{path} has no block diagram")
+    diagram = lines[fences[0] : fences[1] + 1]
+    blocks, inside = [], False
+    for line in lines[fences[1] + 1 :]:
+        if line.startswith("- **aalca_"):
+            inside = True
+        elif inside and not line.startswith("  "):
+            break
+        if inside:
+            blocks.append(line)
+    if len(blocks) < len(LEAVES):
+        raise DatasheetError(f"{path} has no list of the four blocks after its diagram")
+    return diagram, blocks
+
+
+def read_pending(path):
+    items = []
+    for line in read_text(path).splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise DatasheetError(f"{path}: {line!r} has no reason")
+        items.append((parts[0], parts[1].strip()))
+    return items
+
+
+def git_commit():
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"git rev-parse --short HEAD failed: {error}") from None
+    return done.stdout.strip()
+
+
+# ---------------------------------------------------------------------------
+# Sections
+# ---------------------------------------------------------------------------
+def row_table(rows):
+    out = ["| row | figure | limit | worst | corner | mode | source | run | status |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        where = f"{row['corner']}, {row['note']}" if row["note"] else row["corner"]
+        worst = row["worst"] or "none"
+        status = row["status"] + (" (on the open list, section 10)" if row["pending"] else "")
+        out.append(f"| {row['name']} | {short_about(row['about'])} | {row['limit_text']} | {worst} | {where} | "
+                   f"{row['mode']} | {row['source']} | {row['run']} | {status} |")
+    return out
+
+
+def section_description(readme, pictures):
+    diagram, blocks = readme_parts(readme)
+    out = [
+        "## 1. Description",
+        "",
+        "AALCA is a column readout amplifier for CMOS image sensors on IHP SG13G2. It is an inverting "
+        "switched-capacitor stage with a gain of -Cin/Cf = -4 around a two-stage Miller op-amp, built from sg13_hv "
+        "devices on a 3.3 V supply. In fast mode (MODE high) it settles a 1 V output step to 0.1% within 400 ns "
+        "into a 1 pF column-ADC sampling capacitor. In slow mode (MODE low) every op-amp current drops to a "
+        "quarter for low-frame-rate capture.",
+        "",
+        "A conversion begins with RST high. The reset switch across Cf is then closed and holds VOUT at VREF plus "
+        "the op-amp's offset. RST falls, the pixel column steps VIN down by up to 0.25 V, and VOUT rises by four "
+        "times that step, from the 1.0 V reset level towards 2.0 V.",
+        "",
+        "The amplifier is built from four blocks, each an xschem schematic, joined as the diagram shows.",
+        "",
+        *diagram,
+        "",
+        "The four blocks are the following.",
+        "",
+        *blocks,
+        "",
+        "The schematics of the four blocks are pictured below.",
+        "",
+    ]
+    for cell, name in SCHEMATICS.items():
+        out += [pictures.link(name, f"{cell} schematic"), ""]
+    return out
+
+
+def section_pins():
+    return [
+        "## 2. Pins",
+        "",
+        "The product cell aalca has seven pins. RST and MODE take 0 V and VDD CMOS levels.",
+        "",
+        "| pin | direction | description | levels |",
+        "|---|---|---|---|",
+        "| VDD | supply | positive supply | 3.3 V nominal, 3.0 to 3.6 V |",
+        "| VSS | supply | ground | 0 V |",
+        "| VIN | input | pixel column, driven through the pixel source follower's impedance (5 kOhm in every "
+        "testbench) | 2.0 V at reset, stepping down by up to 0.25 V |",
+        "| VREF | input | reset level and the op-amp's non-inverting input, shared by the columns of a chip | "
+        "1.0 V from a source of at most 500 Ohm, 5 pF to VSS at the pin |",
+        "| VOUT | output | amplifier output, to the column ADC's sampling capacitor | 1.0 V at reset, up to 2.0 V; "
+        "1 pF load |",
+        "| RST | input | reset: high closes the reset switch across Cf | 0 V low, VDD high |",
+        "| MODE | input | high selects fast mode, low slow mode; changed only while RST is high (section 6) | "
+        "0 V low, VDD high |",
+        "",
+    ]
+
+
+def section_conditions(config):
+    out = [
+        "## 3. Operating conditions",
+        "",
+        "AALCA is rated for a supply of 3.0 to 3.6 V and a temperature of -20 to 85 C. VREF must be held at "
+        "1.0 V by a source of at most 500 Ohm with 5 pF of decoupling to VSS at the pin. Every testbench drives "
+        "it that way. The reference is common to the columns of a chip, so its own noise is left out of the noise "
+        "figures. VOUT drives a 1 pF sampling capacitor, and VIN comes through a 5 kOhm source impedance with "
+        "10 ns edges.",
+        "",
+        "Every figure is judged at the four corners of the following table. The slow corners carry the kit's "
+        "worst-case rppd and cap_cmim corners (wcs) and the fast corner the best-case ones (bcs).",
+        "",
+        "| corner | process | supply | temperature | rppd and cap_cmim |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in config["corners"]:
+        out.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C | "
+                   f"{corner.get('res', 'typical')} |")
+    return out + [""]
+
+
+def section_runs(runs, intro):
+    out = [
+        intro + " Each run is `signoff run signoff/NAME.toml`, and the verdicts and dates of the runs are "
+        "given in the following table.",
+        "",
+        "| run | configuration | verdict | date of the report |",
+        "|---|---|---|---|",
+    ]
+    for run in runs:
+        out.append(f"| {run.name} | signoff/{run.name}.toml | SIGNOFF {run.report['verdict']} | {run.date()} |")
+    return out + [""]
+
+
+def goal_rows(main):
+    rows = []
+    items = {item["name"]: item for item in main.report["checks"].get("goals", {}).get("items", [])}
+    for goal in main.config["goals"]:
+        name = goal["figure"]
+        if name not in main.report["figures"]:
+            raise DatasheetError(f"{MAIN}: report.json has no figure {name}")
+        value = main.report["figures"][name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DatasheetError(f"{MAIN}: the figure {name} is {value!r}")
+        refs = [main.row(ref) for ref in re.findall(r"spec\.(\w+)", goal.get("value", ""))]
+        corners = {(ref["corner"], ref["mode"]) for ref in refs}
+        corner, mode = corners.pop() if len(corners) == 1 else ("", "")
+        bound = f"at most {goal['max']:g}" if "max" in goal else f"at least {goal['min']:g}"
+        status = items.get(name, {}).get("status", "")
+        formula = goal.get("value", name).replace("spec.", "")
+        rows.append({"name": name, "about": f"goal: {formula}", "limit_text":
+                     f"{bound} {unit_of(name)}", "worst": f"{value:.5g} {unit_of(name)}", "corner": corner,
+                     "mode": mode, "note": "", "source": refs[0]["source"] if refs else "", "run": MAIN,
+                     "status": {"pass": "met", "fail": "missed"}.get(status, status or "not judged"),
+                     "pending": ""})
+    return rows
+
+
+def section_rows(main, schematic, pictures):
+    binding = [row for row in main.rows if row["locked"] and not row.get("stretch")]
+    dc_gain = [index for index, row in enumerate(binding) if row["name"] == "dc_gain"]
+    place = dc_gain[0] + 1 if dc_gain else len(binding)
+    binding[place:place] = [row for row in schematic.rows if not row.get("stretch")]
+    own = [row for row in main.rows if not row["locked"] and not row.get("stretch")] + goal_rows(main)
+    drawn = ", ".join(main.config["drawn"])
+    schematic_leaves = [cell for cell in main.config["cells"] if cell not in main.config["drawn"]]
+
+    out = [
+        "## 4. Binding rows",
+        "",
+        *section_runs([main, schematic], "Each figure below names the sign-off run that made it by its "
+                      "configuration."),
+        f"The three drawn leaves ({drawn}) are simulated from the C-only extraction of their layouts, with the "
+        f"NWell junctions that Magic leaves out added. {', '.join(schematic_leaves)} stays schematic, with its "
+        "wire-load estimates, and the routes between the leaves are estimates. The sign-off labels a row "
+        "\"met on the schematic\" whenever one simulated leaf is still schematic, so those rows read that way "
+        f"although only {', '.join(schematic_leaves)} is. The source column names what was simulated. The "
+        "specification holds the open-loop gain on the schematic, so dc_gain is given from both runs.",
+        "",
+        "The specification's binding rows are given in the following table, each with its worst value over the "
+        "corners and modes that the row names.",
+        "",
+        *row_table(binding),
+        "",
+        "The project holds these rows and a goal of its own as well, in the same form.",
+        "",
+        *row_table(own),
+        "",
+        "The settling of one output step at the typical corner in fast mode is plotted below, with the error "
+        "against each edge's final value under it. The 0.1% band is 1 mV. The plot comes from `make plots`, "
+        "which runs the settle bench at tt in fast mode.",
+        "",
+        pictures.link(PLOTS["settling"], "settling at tt, fast mode"),
+        "",
+        "The loop gain of both phases at tt in fast mode, by Tian's injection with the loop closed at DC, is "
+        "plotted below (`make plots`, the stab bench). The reset phase, with a feedback factor near one, is the "
+        "harder loop.",
+        "",
+        pictures.link(PLOTS["loopgain"], "loop gain at tt, fast mode"),
+        "",
+    ]
+    return out
+
+
+def section_stretch(main):
+    stretch = [row for row in main.rows if row.get("stretch")]
+    return [
+        "## 5. Stretch rows",
+        "",
+        "The stretch rows are printed and gate nothing. The specification's two and the project's own are "
+        "given in the following table.",
+        "",
+        *row_table(stretch),
+        "",
+    ]
+
+
+def section_mode(main):
+    found = main.per_corner("mode_change_reset")
+    corners = sorted({corner for corner, _ in found}, key=lambda name: [c["name"] for c in
+                                                                         main.config["corners"]].index(name))
+    figures = {}
+    for corner in corners:
+        for mode, fast in (("fast", 1), ("slow", 0)):
+            if (corner, mode) not in found:
+                raise DatasheetError(f"{MAIN}: mode_change_reset has no value at {corner} into {mode} mode")
+            log = main.folder / "spec" / "mode" / f"{corner}_fast_{fast}" / "post.log"
+            read = read_figures(log)
+            for name in ("t_mode_us", "dv_mode_mv"):
+                if name not in read:
+                    raise DatasheetError(f"{log} holds no {name}")
+            if not same(read["t_mode_us"], found[(corner, mode)]):
+                raise DatasheetError(f"{log}: t_mode_us {read['t_mode_us']} differs from values.csv")
+            figures[(corner, mode)] = read
+    row = main.row("mode_change_reset")
+    out = [
+        "## 6. Mode change and reset timing",
+        "",
+        "MODE must change only while RST is high. A change made while RST is low shifts the held output until the "
+        "next reset (\"AALCA design review\", finding DR7). After a change made during reset, the reset must "
+        "last long enough for the bias and the op-amp to settle in the new mode. The mode "
+        "bench changes MODE from 50 ns to 2 us before RST falls and finds the least time from the change to the "
+        "end of the reset after which the held levels, before and after a conversion, lie within 1 mV of those "
+        "of an amplifier kept in the new mode. The stretch row mode_change_reset holds that time to "
+        f"{row['limit_text']}, the reset that a fast-mode conversion gives.",
+        "",
+        "The mode bench's figures are given per corner in the following table, from the run "
+        f"{MAIN} on the {source_of(main.config, row, row['entries'][0]['netlist'])}. The shift, signed, is that "
+        "of a change made 150 ns after RST falls, read once the next conversion has settled, which the rule "
+        "above avoids.",
+        "",
+        "| corner | reset needed, into fast mode | reset needed, into slow mode | shift with RST low, into fast "
+        "mode | shift with RST low, into slow mode |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        fast, slow = figures[(corner, "fast")], figures[(corner, "slow")]
+        out.append(f"| {corner} | {fast['t_mode_us']:.3f} us | {slow['t_mode_us']:.3f} us | "
+                   f"{fast['dv_mode_mv']:.1f} mV | {slow['dv_mode_mv']:.1f} mV |")
+    return out + [""]
+
+
+def section_noise(main, pictures):
+    fast, slow = main.per_corner("noise_fast"), main.per_corner("noise_slow")
+    corners = [corner["name"] for corner in main.config["corners"]]
+    out = [
+        "## 7. Noise",
+        "",
+        "The noise figures are estimates. ngspice has no periodic noise analysis, so they come from .noise in "
+        "the amplify phase with the reset switch open and a 100 GOhm bench resistor across Cf, and they omit the "
+        "reset switch's kT/C noise. The input-referred density is integrated over 1 kHz to 10 MHz in fast mode "
+        "(noise_fast) and over 1 kHz to 2.5 MHz in slow mode (noise_slow). The reference's own noise is common to "
+        "every column and is left out.",
+        "",
+        f"The integrated noise is given per corner in the following table (run {MAIN}). The limits are "
+        f"{main.row('noise_fast')['limit_text']} in fast mode and {main.row('noise_slow')['limit_text']} in slow "
+        "mode, the second a stretch row.",
+        "",
+        "| corner | fast mode, 1 kHz to 10 MHz | slow mode, 1 kHz to 2.5 MHz |",
+        "|---|---|---|",
+    ]
+    both = [corner for corner in corners if (corner, "fast") in fast and (corner, "slow") in slow]
+    if not both:
+        raise DatasheetError(f"{MAIN}: no corner has both noise_fast and noise_slow")
+    for corner in both:
+        out.append(f"| {corner} | {fast[(corner, 'fast')]:.1f} uV | {slow[(corner, 'slow')]:.1f} uV |")
+    out += [
+        "",
+        "The input-referred density at tt in both modes is plotted below (`make plots`, the noise bench).",
+        "",
+        pictures.link(PLOTS["noise"], "input-referred noise density at tt"),
+        "",
+    ]
+    return out
+
+
+def section_layout(cells, pictures):
+    out = [
+        "## 8. Layout",
+        "",
+        "Three leaves are drawn in Magic with the kit's device generators: the op-amp core (aalca_ota), the "
+        "compensation (aalca_comp) and the bias (aalca_bias). Each is judged alone by a sign-off run of its own, "
+        "with the kit's DRC deck, LVS against its schematic, its C-only extraction and one row on the extracted "
+        "cell. The wiring capacitance includes the NWell junctions that Magic leaves out. aalca_fb is not drawn.",
+        "",
+        *section_runs(cells, "The figures of this section come from the drawn cells' own runs."),
+        "The drawn cells' figures are given in the following table.",
+        "",
+        "| cell | area | wiring capacitance | DRC | LVS |",
+        "|---|---|---|---|---|",
+    ]
+    for run in cells:
+        figures = run.report["figures"]
+        for key in (f"{run.name}.area_um2", f"{run.name}.wiring_fF"):
+            if not isinstance(figures.get(key), (int, float)):
+                raise DatasheetError(f"{run.name}: report.json has no figure {key}")
+        checks = {}
+        for check in ("drc", "lvs"):
+            items = run.report["checks"].get(check, {}).get("items", [])
+            if not items:
+                raise DatasheetError(f"{run.name}: report.json has no {check} result")
+            checks[check] = "; ".join(f"{item['status']}: {item['text']}" for item in items)
+        out.append(f"| {run.name} | {figures[f'{run.name}.area_um2']:.1f} um2 | "
+                   f"{figures[f'{run.name}.wiring_fF']:.1f} fF | {checks['drc']} | {checks['lvs']} |")
+    out += [
+        "",
+        "Each drawn cell's own row, on its extracted layout, is given in the following table.",
+        "",
+        *row_table([row for run in cells for row in run.rows]),
+        "",
+        "The three layouts are pictured below.",
+        "",
+    ]
+    for cell, name in LAYOUTS.items():
+        out += [pictures.link(name, f"{cell} layout"), ""]
+    return out
+
+
+def section_model(main):
+    out = ["## 9. The model and its agreement", ""]
+    if "model" not in main.config["benches"]:
+        return out + [MODEL_NOT_RUN, ""]
+    corners = [corner["name"] for corner in main.config["corners"]]
+    figures = {}
+    for corner in corners:
+        log = main.folder / "spec" / "model" / f"{corner}_fast_1" / "command.log"
+        figures[corner] = read_figures(log)
+        for name in ("t_model_ns", "t_xtor_ns", "settle_err_pct"):
+            if name not in figures[corner]:
+                raise DatasheetError(f"{log} holds no {name}")
+    names = list(dict.fromkeys(name for corner in corners for name in figures[corner]))
+    for name in names:
+        for corner in corners:
+            if name not in figures[corner]:
+                raise DatasheetError(f"{MAIN}: the model bench printed {name} at some corners but not at {corner}")
+    row = main.row("model_settle")
+    out += [
+        "The real-number model takes its parameters from block simulations at the same corner and is compared "
+        "with the transistors on the fast-mode 0.1% settling time. The row model_settle holds the error to "
+        f"{row['limit_text']}, either way. The model bench's figures are given per corner in the following "
+        f"table (run {MAIN}, fast mode).",
+        "",
+        "| figure | unit | " + " | ".join(corners) + " |",
+        "|---|---|" + "---|" * len(corners),
+    ]
+    for name in names:
+        out.append(f"| {name} | {unit_of(name)} | " + " | ".join(f"{figures[c][name]:.4g}" for c in corners) + " |")
+    return out + [""]
+
+
+def section_open(main, others, pending, pictures):
+    out = [
+        "## 10. What is not met or not built",
+        "",
+        "The open list of the project is printed below as it stands. Its rows are still run and printed by the "
+        "sign-off, and no release is made while one stands.",
+        "",
+    ]
+    out += [f"- {key}: {reason}" for key, reason in pending]
+    missed = [row for run in [main, *others] for row in run.rows
+              if not row["status"].startswith("met") and not row["pending"]]
+    out += [""]
+    if missed:
+        out += ["These rows were not met in the run and are not on the open list:", ""]
+        out += [f"- {row['name']} ({row['run']}): {row['status']}" for row in missed]
+    else:
+        out.append("Every row that the run judged was met, apart from those on the open list.")
+    if pictures.missing:
+        out += ["", "These pictures were not made yet when the datasheet was generated: "
+                + ", ".join(pictures.missing) + "."]
+    return out + [""]
+
+
+# ---------------------------------------------------------------------------
+# The document
+# ---------------------------------------------------------------------------
+def document(runs, configs, doc, readme, pending_path, commit):
+    main = Run(MAIN, runs, configs)
+    schematic = Run(SCHEMATIC, runs, configs)
+    cells = [Run(cell, runs, configs) for cell in DRAWN]
+    pictures = Pictures(doc)
+    pending = read_pending(pending_path)
+
+    out = [
+        "# AALCA datasheet",
+        "",
+        f"This datasheet is generated by `make datasheet` (doc/datasheet.py) at commit {commit} from the last "
+        f"sign-off run, whose main report ({MAIN}) is dated {main.date()}. Sections 4 and 8 list the runs. It is "
+        "not edited by hand.",
+        "",
+    ]
+    out += section_description(readme, pictures)
+    out += section_pins()
+    out += section_conditions(main.config)
+    out += section_rows(main, schematic, pictures)
+    out += section_stretch(main)
+    out += section_mode(main)
+    out += section_noise(main, pictures)
+    out += section_layout(cells, pictures)
+    out += section_model(main)
+    out += section_open(main, [schematic, *cells], pending, pictures)
+    return "\n".join(out), pictures.missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="doc/datasheet.md from the last sign-off run")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"), help="signoff's build/signoff folder")
+    parser.add_argument("--configs", default=str(ROOT / "signoff"))
+    parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder of the linked pictures")
+    parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        text, missing = document(args.runs, args.configs, args.doc, args.readme, args.pending, git_commit())
+    except DatasheetError as error:
+        print(f"datasheet.py: error: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    for name in missing:
+        print(f"datasheet.py: {name} is not made yet; it is linked and listed in section 10", file=sys.stderr)
+    print(f"datasheet.py: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -39,6 +39,9 @@ at the pin. Every bench drives it that way, from a 1.0 V source through 500 Ohm 
 reference is shared by the columns of a chip, so its own noise is common to every column and is left out of
 the noise figures.
 
+Every figure, with its limit, corner, source (model, schematic or extracted layout) and run, is in the
+datasheet, "AALCA datasheet" (doc/datasheet.md), which `make datasheet` writes from the last sign-off run.
+
 ## Results
 
 From `bash .ci/run` on a clean clone of commit 1292516, 2026-12-25: signoff's spec/table.md and values.csv
@@ -101,8 +104,7 @@ Every bench at every corner in both modes on the schematics is in the sweep reco
 every corner in both modes" (`make sweep`, step 2), and the corner crossings on the drawn core are in
 "AALCA: each block's shortest bench at the corner crossings" (`make crossings` on 2026-12-25): every row met
 there, with the least phase margin 58.73 deg (ff, 3.0 V, 85 C, slow mode). What is not met or not built
-yet is in signoff/pending, which `make check` prints: the real-number model, the tail-current fault and the
-datasheet.
+yet is in signoff/pending, which `make check` prints: the real-number model and the tail-current fault.
 
 ## Use
 
@@ -116,7 +118,13 @@ Also `make stab MODE=slow` (phase margin by Tian's injection, loop closed at DC)
 (input-referred .noise integrated over 1 kHz-10 MHz), `make mode MODE=fast` (the mode bench: reset time
 needed after a change into that mode) and `make sweep`. MODE is fast or slow; CORNER is one
 of tt, ss_hot, ss_cold, ff_cold; anything else stops with a message naming the valid values.
-`model-check` and `datasheet` are not built yet and say so.
+`model-check` is not built yet and says so.
+
+`make datasheet` writes doc/datasheet.md from the last sign-off run under build/signoff/ and fails on a
+missing or garbled figure. Where a report of the run is missing, as in a clean clone, it first runs `make
+netlist layout pex` and `signoff run` on each configuration. `make plots` runs the settle, stab and noise
+benches at tt (noise in both modes) and redraws the datasheet's plots, doc/plot_*.png. Neither is part of
+`make check`.
 
 `make layout` draws the three drawn leaves from their Magic scripts (layout/CELL.tcl) into build/layout/,
 `make rules` measures LU.b and the wide-line spacing rules on them with the project's own KLayout script,
@@ -135,8 +143,8 @@ Measured on this machine (8 cores), 2026-12-25: `make sim MODE=fast CORNER=tt` t
 ## Tools it needs
 
 ngspice (45), xschem (3.4.7) with the IHP SG13G2 kit under $PDK_ROOT, Magic (8.3) and netgen for layout and
-LVS, Python 3 with NumPy, pytest and the klayout module (the layout scripts), GNU make, patch (the planted
-faults), and **signoff**, the project's sign-off command (`signoff help`). `make check` runs `signoff run` on
+LVS, Python 3 with NumPy, pytest and the klayout module (the layout scripts), matplotlib with NumPy for
+`make plots` (CI does not import it, so .ci/run does not install it), GNU make, patch (the planted faults), and **signoff**, the project's sign-off command (`signoff help`). `make check` runs `signoff run` on
 each configuration in signoff/; only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 everything that failed is on the open list (signoff/pending), and is not a sign-off.
 
@@ -146,4 +154,4 @@ design/ (leaves and aalca.spice), layout/ (the Magic scripts of the drawn leaves
 scripts), bench/ (ngspice decks and their Python post steps), signoff/ (aalca.toml, the locked
 aalca.limits.toml, one configuration for each drawn leaf, aalca_schematic.toml for the open-loop gain on the
 schematics, the open list), tests/ (pytest; cases/ holds the project's own test inputs, faults/ the planted faults),
-doc/ (the design review table, design notes, the sweep and crossings records), .ci/run (CI: installs what it uses, runs make check).
+doc/ (the datasheet and its plots, the design review table, design notes, the sweep and crossings records), .ci/run (CI: installs what it uses, runs make check).

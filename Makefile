@@ -107,8 +107,13 @@ pex: layout netlist
 	  python3 layout/well_junction.py build/layout/$$cell.gds build/extracted/$$cell.spice \
 	    build/extracted/$$cell.wells.spice || exit 1; done
 
-model-check:
-	@echo "make $@: not built yet (the architecture's step 4); see signoff/pending" >&2; exit 1
+# The model bench at CORNER: model/aalca.sv fitted to block runs of the drawn core, its 0.1% settling time
+# against the transistors' (t_model_ns, t_xtor_ns, settle_err_pct); the whole run is in build/model-check.log.
+model-check: args pex
+	$(SIM) model --corner $(CORNER) --at fast=$(FAST) --samples 0 > build/model-check.log || true
+	@$(call PRINTED,settle_err_pct,build/model-check.log)
+	@for name in t_model_ns t_xtor_ns settle_err_pct; do \
+	  grep -o -E "[:,] $$name=[-0-9.e+]+" build/model-check.log | sed -E 's/^[:,] ([a-z_]+)=/\1 = /'; done
 
 # The datasheet's plots (doc/plot_*.png) from benches at the typical corner, nominal sample; not in make check.
 # signoff sim judges every row on whatever it ran, so its status is not the target's: plots.py fails when a

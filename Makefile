@@ -18,7 +18,7 @@ PRINTED  = grep -q -E '[:,] $(1)=[-0-9]' $(2) || { echo "make: the bench printed
 comma   := ,
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist sim stab noise sweep layout pex rules pictures model-check datasheet check args
+.PHONY: all netlist sim stab noise sweep layout pex rules pictures schematics model-check datasheet check args
 .NOTPARALLEL:
 
 all: netlist
@@ -99,6 +99,11 @@ rules: layout
 # The layout pictures of the datasheet (doc/layout_CELL.png), rendered with the kit's layer colours.
 pictures: layout
 	@for cell in $(DRAWN); do python3 doc/render_layout.py build/layout/$$cell.gds doc/layout_$$cell.png 800 || exit 1; done
+
+# The schematic pictures (doc/schematic_CELL.png): xschem's SVG of each leaf, made PNG by cairosvg.
+schematics:
+	@mkdir -p "$(HOME)/.xschem"
+	@for cell in $(LEAVES); do python3 doc/render_schematic.py design/$$cell.sch doc/schematic_$$cell.png 1400 || exit 1; done
 
 # Magic's C-only extraction of each drawn cell (build/extracted/CELL.spice, by the cell's own configuration),
 # then the NWell junctions that Magic leaves out: build/extracted/CELL.wells.spice, the netlist signed off.

@@ -121,7 +121,9 @@ of tt, ss_hot, ss_cold, ff_cold; anything else stops with a message naming the v
 `make layout` draws the three drawn leaves from their Magic scripts (layout/CELL.tcl) into build/layout/,
 `make rules` measures LU.b and the wide-line spacing rules on them with the project's own KLayout script,
 `make pex` extracts them (`signoff extract`, capacitance only) and adds the NWell junctions, and `make
-pictures` renders doc/layout_CELL.png.
+pictures` renders doc/layout_CELL.png. `make schematics` renders each leaf's schematic as
+doc/schematic_CELL.png (doc/render_schematic.py: xschem's SVG, turned into PNG by the Python package cairosvg);
+it is not part of `make check`.
 
 `make crossings` runs each block's shortest bench (startup, olgain, stab and settle, in the modes that their
 rows name) once at the corner crossings of bench/crossings.toml: slow and cold, fast and hot at 3.0 V, and
@@ -135,8 +137,8 @@ Measured on this machine (8 cores), 2026-12-25: `make sim MODE=fast CORNER=tt` t
 ## Tools it needs
 
 ngspice (45), xschem (3.4.7) with the IHP SG13G2 kit under $PDK_ROOT, Magic (8.3) and netgen for layout and
-LVS, Python 3 with NumPy, pytest and the klayout module (the layout scripts), GNU make, patch (the planted
-faults), and **signoff**, the project's sign-off command (`signoff help`). `make check` runs `signoff run` on
+LVS, Python 3 with NumPy, pytest, the klayout module (the layout scripts) and cairosvg (the schematic
+pictures), GNU make, patch (the planted faults), and **signoff**, the project's sign-off command (`signoff help`). `make check` runs `signoff run` on
 each configuration in signoff/; only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 everything that failed is on the open list (signoff/pending), and is not a sign-off.
 
@@ -146,4 +148,4 @@ design/ (leaves and aalca.spice), layout/ (the Magic scripts of the drawn leaves
 scripts), bench/ (ngspice decks and their Python post steps), signoff/ (aalca.toml, the locked
 aalca.limits.toml, one configuration for each drawn leaf, aalca_schematic.toml for the open-loop gain on the
 schematics, the open list), tests/ (pytest; cases/ holds the project's own test inputs, faults/ the planted faults),
-doc/ (the design review table, design notes, the sweep and crossings records), .ci/run (CI: installs what it uses, runs make check).
+doc/ (the design review table, design notes, the sweep and crossings records, the layout and schematic pictures), .ci/run (CI: installs what it uses, runs make check).

@@ -24,10 +24,6 @@ PLOTS      = {"settling": "plot_settling.png", "loopgain": "plot_loopgain.png", 
 LAYOUTS    = {cell: f"layout_{cell}.png" for cell in DRAWN}
 SCHEMATICS = {cell: f"schematic_{cell}.png" for cell in LEAVES}
 
-# The schematic pictures are still being drawn. Until they land, a missing one is listed in section 10
-# rather than failing the datasheet; every other linked picture must exist.
-NOT_YET_MADE = set(SCHEMATICS.values())
-
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -36,15 +32,10 @@ WHERE = re.compile(r"^(\w+) fast=([01])(?:,? (.+))?$")
 
 # units by a figure's suffix
 SUFFIX_UNITS = [
-    ("_ns", "ns"), ("_us", "us"), ("_mhz", "MHz"), ("_khz", "kHz"), ("_db", "dB"), ("_deg", "deg"),
+    ("_v_us", "V/us"), ("_ohm", "ohm"), ("_ns", "ns"), ("_us", "us"), ("_mhz", "MHz"), ("_khz", "kHz"), ("_db", "dB"), ("_deg", "deg"),
     ("_pct", "%"), ("_pf", "pF"), ("_ff", "fF"), ("_ua", "uA"), ("_na", "nA"), ("_mv", "mV"),
     ("_uv", "uV"), ("_nv", "nV/sqrt(Hz)"), ("_pc", "pC"), ("_um2", "um2"), ("_v", "V"),
 ]
-
-MODEL_NOT_RUN = (
-    "The model bench has not run. The real-number model and its bench are not built yet (section 10), "
-    "so no figure in this datasheet comes from the model, and the row model_settle is not measured."
-)
 
 
 class DatasheetError(Exception):
@@ -284,13 +275,10 @@ class Run:
 class Pictures:
     def __init__(self, doc):
         self.doc = Path(doc)
-        self.missing = []
 
     def link(self, name, alt):
         if not (self.doc / name).is_file():
-            if name not in NOT_YET_MADE:
-                raise DatasheetError(f"the picture {self.doc / name} is missing")
-            self.missing.append(name)
+            raise DatasheetError(f"the picture {self.doc / name} is missing")
         return f"![{alt}]({name})"
 
 
@@ -645,8 +633,6 @@ def section_layout(cells, pictures):
 
 def section_model(main):
     out = ["## 9. The model and its agreement", ""]
-    if "model" not in main.config["benches"]:
-        return out + [MODEL_NOT_RUN, ""]
     corners = [corner["name"] for corner in main.config["corners"]]
     figures = {}
     for corner in corners:
@@ -692,9 +678,6 @@ def section_open(main, others, pending, pictures):
         out += [f"- {row['name']} ({row['run']}): {row['status']}" for row in missed]
     else:
         out.append("Every row that the run judged was met, apart from those on the open list.")
-    if pictures.missing:
-        out += ["", "These pictures were not made yet when the datasheet was generated: "
-                + ", ".join(pictures.missing) + "."]
     return out + [""]
 
 
@@ -726,7 +709,7 @@ def document(runs, configs, doc, readme, pending_path, commit):
     out += section_layout(cells, pictures)
     out += section_model(main)
     out += section_open(main, [schematic, *cells], pending, pictures)
-    return "\n".join(out), pictures.missing
+    return "\n".join(out)
 
 
 def main(argv=None):
@@ -739,13 +722,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        text, missing = document(args.runs, args.configs, args.doc, args.readme, args.pending, git_commit())
+        text = document(args.runs, args.configs, args.doc, args.readme, args.pending, git_commit())
     except DatasheetError as error:
         print(f"datasheet.py: error: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)
-    for name in missing:
-        print(f"datasheet.py: {name} is not made yet; it is linked and listed in section 10", file=sys.stderr)
     print(f"datasheet.py: wrote {args.out}")
     return 0
 

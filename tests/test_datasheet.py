@@ -48,7 +48,8 @@ def test_a_good_run_renders(tmp_path):
     assert "| tt | 57.4 uV | 44.4 uV |" in text
     assert "| aalca_ota | 2572.6 um2 | 293.7 fF | pass: no violation | pass: 7 devices and 7 ports match |" in text
     assert "| comp_rz |" in text and "| at least 0.8, at most 1.25 | 1.0821 |" in text
-    assert datasheet.MODEL_NOT_RUN in text
+    assert "| settle_err_pct | % | 0.7972 | 0.9041 | 0.6967 | 0.656 |" in text
+    assert "| slew_fall_v_us | V/us | 94.39 |" in text
     assert "- differential: not built yet" in text
     assert "![settling at tt, fast mode](plot_settling.png)" in text
 
@@ -94,7 +95,7 @@ def test_a_worst_value_that_values_csv_lacks_fails(tmp_path):
 def test_a_missing_linked_picture_fails(tmp_path):
     doc = tmp_path / "doc"
     doc.mkdir()
-    for name in list(datasheet.PLOTS.values()) + list(datasheet.LAYOUTS.values()):
+    for name in [*datasheet.PLOTS.values(), *datasheet.LAYOUTS.values(), *datasheet.SCHEMATICS.values()]:
         shutil.copy(ROOT / "doc" / name, doc / name)
     status, stderr = render(RUNS, tmp_path / "datasheet.md", doc)
     assert status == 0, stderr
@@ -103,30 +104,15 @@ def test_a_missing_linked_picture_fails(tmp_path):
     assert status != 0 and "plot_noise.png is missing" in stderr
 
 
-def test_the_model_bench_once_configured_is_required(tmp_path):
-    configs = tmp_path / "signoff"
-    shutil.copytree(ROOT / "signoff", configs)
-    with open(configs / "aalca.toml", "a") as handle:
-        handle.write('\n[[bench]]\nname = "model"\ncommand = "true"\n')
+def test_a_missing_or_garbled_model_figure_fails(tmp_path):
     runs = copy_runs(tmp_path)
-    log = "t_model_ns = 120.5\nt_xtor_ns = 135.1\nsettle_err_pct = 10.8\nmodel: a note line\ngm1_us = 231\n"
-    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
-        folder = runs / "aalca" / "spec" / "model" / f"{corner}_fast_1"
-        folder.mkdir(parents=True)
-        (folder / "command.log").write_text(log)
     out = tmp_path / "datasheet.md"
-    status, stderr = render(runs, out, configs=configs)
-    assert status == 0, stderr
-    text = out.read_text()
-    assert datasheet.MODEL_NOT_RUN not in text
-    assert "| gm1_us | uS | 231 | 231 | 231 | 231 |" in text
-    assert "| settle_err_pct | % | 10.8 | 10.8 | 10.8 | 10.8 |" in text
-
-    (runs / "aalca" / "spec" / "model" / "ss_cold_fast_1" / "command.log").write_text(log.replace("231", "inf"))
-    status, stderr = render(runs, out, configs=configs)
+    log = runs / "aalca" / "spec" / "model" / "ss_cold_fast_1" / "command.log"
+    log.write_text(log.read_text().replace("gm1_us = 224.3033", "gm1_us = inf"))
+    status, stderr = render(runs, out)
     assert status != 0 and "gm1_us" in stderr
-    shutil.rmtree(runs / "aalca" / "spec" / "model" / "ss_cold_fast_1")
-    status, stderr = render(runs, out, configs=configs)
+    log.unlink()
+    status, stderr = render(runs, out)
     assert status != 0 and "is missing" in stderr
 
 

@@ -145,9 +145,9 @@ datasheet:
 	python3 doc/datasheet.py --out doc/datasheet.md
 
 # The test command: netlist and layout from source, the project's tests and rules, every sign-off
-# configuration whole, the open list.
+# configuration whole, the datasheet from that run (into build/, so the committed one stays), the open list.
 check: netlist layout rules pex
 	python3 -m pytest -q tests
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	python3 doc/datasheet.py --out build/datasheet.md
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending

@@ -46,8 +46,9 @@ figures of the rows are in the README's results table, with the run that made th
      - the model's seeded noise crosses the 1 mV band, so its settling time and error jump at random
      - serious
      - the model bench compares settling with the noise off; a separate seeded run exercises the noise
-     - the model bench
-     - not built yet (open list, key model)
+     - the model bench (noise_err_pct, the project's row model_noise, at most 20% at every corner);
+       tests/test_model.py: a seeded run within 20% of the noise bench, twice the density reads twice
+     - built
    * - DR4
      - "within 10% of its final value" passes a dead bias, and a supply ramp can start a core that has no
        start-up leg
@@ -107,7 +108,7 @@ figures of the rows are in the README's results table, with the run that made th
      - serious
      - settle_err_pct = 100 abs(t_model - t_xtor) / t_xtor
      - the model bench with a too-fast and a too-slow test case, both above 15
-     - not built yet (open list, key model)
+     - built: tests/test_model.py, the fitted model's gm1, p2, I5 and I7 scaled by 2 and by 0.5
    * - RV1
      - no leaf carries a wire load, the pair's NWell or the MIM bottom plates; 10 to 80 fF a net took the
        worst reset-phase margin from 64.7 to 62.9 deg
@@ -157,4 +158,4 @@ transistors within 15%, either way, and the locked row has a maximum of 15 and n
 signed error, 100 (t_model - t_xtor) / t_xtor, a model that settles in 200 ns against 300 ns of transistors
 reads -33% and passes (the review's worked example, not a simulation). That is the likely direction of
 error, since a two-pole model leaves out the mirror's pole-zero pair and the input pair's gradual limiting,
-both of which lengthen the transistors' settling. The model bench will print the magnitude of the error.
+both of which lengthen the transistors' settling. The model bench prints the magnitude of the error.

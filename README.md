@@ -104,7 +104,7 @@ Every bench at every corner in both modes on the schematics is in the sweep reco
 every corner in both modes" (`make sweep`, step 2), and the corner crossings on the drawn core are in
 "AALCA: each block's shortest bench at the corner crossings" (`make crossings` on 2026-12-25): every row met
 there, with the least phase margin 58.73 deg (ff, 3.0 V, 85 C, slow mode). What is not met or not built
-yet is in signoff/pending, which `make check` prints: the real-number model and the tail-current fault.
+yet is in signoff/pending, which `make check` prints.
 
 ## Use
 
@@ -118,7 +118,13 @@ Also `make stab MODE=slow` (phase margin by Tian's injection, loop closed at DC)
 (input-referred .noise integrated over 1 kHz-10 MHz), `make mode MODE=fast` (the mode bench: reset time
 needed after a change into that mode) and `make sweep`. MODE is fast or slow; CORNER is one
 of tt, ss_hot, ss_cold, ff_cold; anything else stops with a message naming the valid values.
-`model-check` is not built yet and says so.
+
+`make model-check CORNER=ss_hot` runs the model bench at that corner: it fits the real-number model
+model/aalca.sv to block runs of the drawn core (open-loop response, operating-point currents, capacitors,
+offset and noise), runs the settle bench's stimulus through the transistors and through the model in
+Icarus Verilog, and prints t_model_ns, t_xtor_ns and settle_err_pct (the whole run is in
+build/model-check.log). The model takes MODE and RST as the amplifier does; MODE must change only while
+RST is high, and a change made with RST low warns and shifts the held output, as the transistors do.
 
 `make datasheet` writes doc/datasheet.md from the last sign-off run under build/signoff/ and fails on a
 missing or garbled figure. Where a report of the run is missing, as in a clean clone, it first runs `make

@@ -288,3 +288,67 @@ crossings the least phase margin is now 58.73 deg (ff, 3.0 V, 85 C, slow mode; `
 - Fix: none needed. The drawn figure is the one signed off, and the schematic's stays in the step 2
   records; the physical width and length variation of a wide device averages over its width as the
   extraction's does.
+
+## Step 4: the real-number model
+
+model/aalca.sv steps the amplifier's equations at 10 ps: the input pair's current I5 tanh(gm1 vd / I5) into
+the Miller integrator Cc, whose leak sets A0, the second pole p2 and zero z after it, a rising-slew limit
+I7 / (CL + Cc + the feedback network's share), the charge on INN through Cin, Cf and Cp, the 5 kOhm
+source and Cw at VIN, and the reset switch's Ron. The model bench (bench/model.py) fits it at each corner
+from block runs on the extracted core: the open-loop response of the olgain circuit (A0, GBW, and p2 and z
+by a Sanathanan-Koerner fit up to twice the unity-gain frequency, in both modes), the device currents of
+that circuit's operating point (I5 and I7), the capacitors and Ron at 1 MHz (bench/model_caps.sp), the
+offset bench's nominal sample and the noise bench's band-average density. None of these runs is a settling
+run. Its fast-mode agreement, from `signoff sim signoff/aalca.toml model --corner C --at fast=1` on
+2026-12-25:
+
+| corner  | t_xtor (ns) | t_model (ns) | settle_err (%) | noise, transistors (uV) | noise, model (uV) |
+|---------|------------:|-------------:|---------------:|------------------------:|------------------:|
+| tt      | 135.08      | 136.16       | 0.80           | 57.36                   | 55.34             |
+| ss_hot  | 162.10      | 163.56       | 0.90           | 67.69                   | 65.38             |
+| ss_cold | 155.29      | 156.37       | 0.70           | 53.34                   | 51.10             |
+| ff_cold | 111.74      | 112.47       | 0.66           | 48.98                   | 47.20             |
+
+In slow mode, which no row compares, the model read 308.7 ns against 329.6 ns at tt (6.4%, the same
+command with fast=0); the slow second pole sits closer to the loop's crossing, where the two-pole fit
+leaves most out.
+
+### The feedback capacitor was read with the output's wiring (bench/model_caps.sp)
+- Seen: at ff_cold the model's output step was 0.978 V against 0.9996 V of the transistors, outside the
+  settle measure's 2% step check, so both model edges scored their hold and settle_err read 1345%.
+- Cause: Cf was taken from the current of the source that drove OUT, which also charges CW2 (8 fF), the
+  switch's junctions and its overlap to the gates, about 10 fF more than Cf. The model's gain Cin/Cf fell
+  to 3.91.
+- Fix: each capacitor is read as the current that arrives at the held node (INN), so only the capacitor
+  between the two nodes counts; Ron likewise. Cf reads 0.5000 pF at tt, 4 x 0.5000 = Cin.
+
+### The quarter tail slows settling but does not fail it (tests/faults/tail_quarter.patch)
+- Seen: with M5 drawn at 12.5 um instead of 50 um in the schematic and the layout (LVS clean), fast-mode
+  settling rose to 242.2 ns at tt, 307.8 ns at ss_hot, 286.0 ns at ss_cold and 187.5 ns at ff_cold
+  (`signoff sim ... settle` on a faulted copy), all within the specification's 400 ns, and slow-mode
+  settling to 771.6 ns at ss_cold, within 1600 ns. The fault's entry aimed at settle_fast is therefore a
+  listed miss in signoff/pending.
+- Cause: the unfaulted amplifier never slews on the 1 V step (its edges reach 36 to 38 V/us against
+  I5/Cc = 94 V/us), so a quarter of the tail current costs bandwidth, not slew: gm1 falls by 2.5x, not
+  4x, in moderate inversion, and the 2.5x margin of settle_fast (162.1 ns of 400 ns) absorbs it.
+- Fix: none to the design, which is not slowed to let a fault be caught. The same patch fails noise_fast
+  (103.6 uV against 100 uV at ss_hot), as the pair's lower gm raises its input-referred noise, and the
+  entry tail_quarter_noise is caught there.
+
+The model bench on the faulted copy (`signoff sim signoff/aalca.toml model --corner tt --at fast=1`)
+shows the slip where it is, in the slew parameter and the pair:
+
+| figure            | design | tail at a quarter | change  |
+|-------------------|-------:|------------------:|--------:|
+| i5_ua             | 48.88  | 12.68             | -74%    |
+| slew_fall_v_us    | 94.39  | 24.49             | -74%    |
+| gm1_us            | 239.3  | 97.4              | -59%    |
+| gbw_mhz           | 73.56  | 29.93             | -59%    |
+| p2_mhz            | 122.3  | 56.2              | -54%    |
+| i7_ua             | 69.21  | 69.21             | 0       |
+| t_xtor_ns         | 135.08 | 242.20            | +79%    |
+| t_model_ns        | 136.16 | 245.08            | +80%    |
+| settle_err_pct    | 0.80   | 1.19              |         |
+
+The model still follows the faulted transistors within 1.2%, because its tail current and gm1 come from
+the faulted cell's own runs.

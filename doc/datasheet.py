@@ -281,6 +281,10 @@ class Pictures:
             raise DatasheetError(f"the picture {self.doc / name} is missing")
         return f"![{alt}]({name})"
 
+    def gallery(self, names, what):
+        """One picture a cell, each followed by a blank line."""
+        return [line for cell, name in names.items() for line in (self.link(name, f"{cell} {what}"), "")]
+
 
 def readme_parts(path):
     """The README's block diagram and its list of blocks."""
@@ -364,9 +368,7 @@ def section_description(readme, pictures):
         "The schematics of the four blocks are pictured below.",
         "",
     ]
-    for cell, name in SCHEMATICS.items():
-        out += [pictures.link(name, f"{cell} schematic"), ""]
-    return out
+    return out + pictures.gallery(SCHEMATICS, "schematic")
 
 
 def section_pins():
@@ -626,9 +628,7 @@ def section_layout(cells, pictures):
         "The three layouts are pictured below.",
         "",
     ]
-    for cell, name in LAYOUTS.items():
-        out += [pictures.link(name, f"{cell} layout"), ""]
-    return out
+    return out + pictures.gallery(LAYOUTS, "layout")
 
 
 def section_model(main):
@@ -648,10 +648,27 @@ def section_model(main):
                 raise DatasheetError(f"{MAIN}: the model bench printed {name} at some corners but not at {corner}")
     row = main.row("model_settle")
     out += [
-        "The real-number model takes its parameters from block simulations at the same corner and is compared "
-        "with the transistors on the fast-mode 0.1% settling time. The row model_settle holds the error to "
-        f"{row['limit_text']}, either way. The model bench's figures are given per corner in the following "
-        f"table (run {MAIN}, fast mode).",
+        "The model, model/aalca.sv, is a timed real-number SystemVerilog module (1 ns/1 ps) with the pins VIN, "
+        "VREF, RST, MODE and VOUT, stepped at 10 ps. It holds the input pair's current I5 tanh(gm1 vd / I5) into "
+        "the Miller capacitor Cc, with the leak that sets A0, the second pole p2 and the zero z after it, the "
+        "rising slew limit I7 over Cc and the output's load, the charge on INN through Cin, Cf and Cp, the "
+        "5 kOhm source and Cw at VIN, the reset switch's Ron, the input offset Vos and a seeded white input "
+        "noise density en. VIN is the pixel column's voltage ahead of its 5 kOhm. A MODE change made with RST "
+        "low is carried out with a warning and shifts the held output by the mode bench's shift at tt "
+        "(section 6) until the next reset.",
+        "",
+        "The model bench fits the model at each corner from block runs on the same netlists as the rows: the "
+        "op-amp's open-loop response (A0, the gain-bandwidth product with gm1 = 2 pi GBW Cc, p2 and z, in both "
+        "modes), the tail and second-stage currents at its operating point, the capacitors and Ron at 1 MHz, "
+        "the offset bench's nominal sample and the noise bench's band-average density. It then runs the settle "
+        "bench's stimulus through the transistors and through the model in Icarus Verilog with the noise off, "
+        f"and compares their 0.1% settling times. The row model_settle holds the error to {row['limit_text']}, "
+        "either way. A separate seeded run with the noise on is compared with the noise bench's figure, "
+        "which the project's row model_noise holds to 20%. On the planted fault that draws the op-amp's tail "
+        "at a quarter of its width, the model's tail current and falling slew rate fall to a quarter "
+        "(\"AALCA design notes\", step 4).",
+        "",
+        f"The model bench's figures are given per corner in the following table (run {MAIN}, fast mode).",
         "",
         "| figure | unit | " + " | ".join(corners) + " |",
         "|---|---|" + "---|" * len(corners),

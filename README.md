@@ -44,8 +44,8 @@ datasheet, "AALCA datasheet" (doc/datasheet.md), which `make datasheet` writes f
 
 ## Results
 
-From `bash .ci/run` on a clean clone of commit 1292516, 2026-12-25: signoff's spec/table.md and values.csv
-of that run. The three drawn leaves (aalca_ota, aalca_comp, aalca_bias) are simulated from the C-only
+From `bash .ci/run` on a clean clone of commit d092fa8, 2026-12-25: signoff's spec/table.md and values.csv
+of that run. The datasheet, generated from the same run, gives every figure with its corner, mode and source. The three drawn leaves (aalca_ota, aalca_comp, aalca_bias) are simulated from the C-only
 extraction of their layouts, with the NWell junctions that Magic leaves out added by `make pex`; aalca_fb
 stays schematic with its wire-load estimates, and the routes between the leaves are estimates ("AALCA design
 notes", step 3). signoff prints these figures as "met on the schematic" because one leaf is still
@@ -63,7 +63,7 @@ tt, ss_hot, ss_cold, ff_cold and the row's modes.
 | offset_sigma, 30 fixed-seed mismatch samples | <= 3 mV | 0.95 mV | tt | extracted core | met |
 | idd_fast, supply current with bias | <= 300 uA | 143.3 uA | tt | extracted core | met |
 | bias_startup, worse of ramp and zero-current start | <= 150 us | 86.0 us | ss_cold, slow | extracted core | met |
-| model_settle, model against transistors | <= 15 % | none | | | not built yet (open) |
+| model_settle, real-number model against transistors, fast-mode settling error | <= 15 % | 0.90 % | ss_hot | model and extracted core | met |
 | psrr_100k (stretch) | >= 40 dB | 49.8 dB | ff_cold | extracted core | met |
 | noise_slow, 1 kHz-2.5 MHz (stretch; an estimate) | <= 150 uV | 53.5 uV | ss_hot | extracted core | met |
 
@@ -83,11 +83,16 @@ The project's own rows and goal, from the same run:
 | ota_gain, the op-amp alone on a bench bias | >= 66 dB | 79.3 dB | ss_hot, fast | extracted aalca_ota | met |
 | comp_rz, Rz over (1/gm6)(1 + CL/Cc) | 0.8 to 1.25 | 1.245 | ss_cold, fast | extracted aalca_comp | met |
 | bias_start, the bias alone from a supply ramp | <= 150 us | 86.4 us | ss_cold, fast | extracted aalca_bias | met |
+| model_noise, seeded model noise against the noise bench, error | <= 20 % | 4.2 % | ss_cold | model and extracted core | met |
 
-Both planted faults were caught in the same run: the start-up leg removed from the bias's schematic and
-layout failed bias_startup at every corner and mode (250 us, the run's length), and one input-pair unit's
-drain taken to the other side failed LVS of aalca_ota. A MODE change made while RST is low shifts the held
-output by 33 to 47 mV (the mode bench's dv_mode_mv in step 2), so MODE must change only while RST is high.
+The planted faults, in the same run: the start-up leg removed from the bias's schematic and layout failed
+bias_startup at every corner and mode (250 us, the run's length), and one input-pair unit's drain taken to
+the other side failed LVS of aalca_ota. The op-amp's tail drawn at a quarter of its width failed noise_fast
+(103.6 uV at ss_hot) but not settle_fast, which it slows to 307.8 ns at ss_hot, within 400 ns: that entry is
+a listed miss in signoff/pending ("AALCA design notes", step 4), and the model bench on the faulted copy
+reads the tail current and the falling slew rate at a quarter of the design's. A MODE change made while RST
+is low shifts the held output by 30.5 to 43.1 mV (the mode bench's dv_mode_mv in the same run), so MODE must
+change only while RST is high.
 
 The drawn cells, from the same run (signoff/aalca_ota.toml, aalca_comp.toml, aalca_bias.toml): each has
 zero DRC errors in the kit's deck, matches its schematic in LVS, and measures clean on the project's own LU.b
@@ -146,7 +151,8 @@ limits, and doc/crossings.md records the figures, misses and failed benches with
 is not part of `make check`, and the target fails when anything there failed.
 
 Measured on this machine (8 cores), 2026-12-25: `make sim MODE=fast CORNER=tt` took 5.2 s of wall time
-(netlists already made, step 2), and `bash .ci/run` on a clean clone of commit 1292516 took 1 min 49 s.
+(netlists already made, step 2), and `bash .ci/run` on a clean clone of commit d092fa8 took 3 min 41 s, of
+which pytest took 1 min 38 s (the model's Icarus runs among them).
 
 ## Tools it needs
 

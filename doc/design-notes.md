@@ -352,3 +352,11 @@ shows the slip where it is, in the slew parameter and the pair:
 
 The model still follows the faulted transistors within 1.2%, because its tail current and gm1 come from
 the faulted cell's own runs.
+
+### The leaves redrawn as circuits (design/*.sch)
+The four leaf schematics were redrawn with wires in signal-flow order (supplies at top and bottom, inputs
+on the left) and no device, attribute, pin or net changed. `make netlist` before and after gave
+byte-identical build/aalca_*.spice for all four leaves (compared with cmp), LVS of the three drawn cells
+still matched, and tests/faults/no_startup.patch was regenerated from the new aalca_bias.sch, whose
+layout part is unchanged. `make schematics` renders them as doc/schematic_CELL.png.
+

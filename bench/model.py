@@ -297,6 +297,7 @@ def run_model(folder, params, fast, noise=False, seed=NOISE_SEED, note="fitted b
     params_file = folder / f"{stem}_params.sv"
     write_parameters(params_file, params, note)
     record = folder / f"{stem}.dat"
+    record.unlink(missing_ok=True)
     binary = folder / f"{stem}.vvp"
     defines = [f"-Paalca_tb.FAST={int(fast)}", f"-Paalca_tb.NOISE_RUN={int(noise)}",
                f'-Paalca_tb.OUT="{record.name}"']

@@ -44,7 +44,7 @@ datasheet, "AALCA datasheet" (doc/datasheet.md), which `make datasheet` writes f
 
 ## Results
 
-From `bash .ci/run` on a clean clone of commit d092fa8, 2026-12-25: signoff's spec/table.md and values.csv
+From `bash .ci/run` on a clean clone of commit b0c2f61, 2026-12-25: signoff's spec/table.md and values.csv
 of that run. The datasheet, generated from the same run, gives every figure with its corner, mode and source. The three drawn leaves (aalca_ota, aalca_comp, aalca_bias) are simulated from the C-only
 extraction of their layouts, with the NWell junctions that Magic leaves out added by `make pex`; aalca_fb
 stays schematic with its wire-load estimates, and the routes between the leaves are estimates ("AALCA design
@@ -151,8 +151,8 @@ limits, and doc/crossings.md records the figures, misses and failed benches with
 is not part of `make check`, and the target fails when anything there failed.
 
 Measured on this machine (8 cores), 2026-12-25: `make sim MODE=fast CORNER=tt` took 5.2 s of wall time
-(netlists already made, step 2), and `bash .ci/run` on a clean clone of commit d092fa8 took 3 min 41 s, of
-which pytest took 1 min 38 s (the model's Icarus runs among them).
+(netlists already made, step 2), and `bash .ci/run` on a clean clone of commit b0c2f61 took 3 min 38 s, of
+which pytest took 1 min 35 s (the model's Icarus runs among them).
 
 ## Tools it needs
 

@@ -2,8 +2,8 @@
 // aalca.sv: timed real-number model of the column amplifier
 // ---------------------------------------------------------------------------
 // Time is stepped at STEP_NS by forward Euler. The defaults are the model bench's fit at tt on the extracted
-// core (bench/model.py, which overrides them at each corner); T_MODE_NS and DV_MODE are the mode bench's
-// figures at tt.
+// core (bench/model.py, which overrides them at each corner; `make model-check CORNER=tt`, 2026-12-25);
+// T_MODE_NS and DV_MODE are the mode bench's figures at tt in the CI run of commit ae11aca.
 // MODE must change only while RST is high. A change while RST is low is carried out, warned about, and
 // shifts the held output by DV_MODE until the next reset, as the transistors do.
 `timescale 1ns/1ps

@@ -5,7 +5,7 @@
 # MODE is fast or slow (the amplifier's MODE pin: fast is MODE high); CORNER is one of the specification's.
 
 MODES   := fast slow
-CORNERS := tt ss_hot ss_cold ff_cold
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 MODE    ?= fast
 CORNER  ?= tt
 LEAVES  := aalca_bias aalca_ota aalca_comp aalca_fb
@@ -16,12 +16,21 @@ SIM      = signoff sim $(CONFIG)
 # status is not the target's: a target fails when the bench did not print its figure.
 PRINTED  = grep -q -E '[:,] $(1)=[-0-9]' $(2) || { echo "make: the bench printed no $(1); see $(2)" >&2; exit 1; }
 comma   := ,
+# each target's runs in a folder of its own, so that targets started together do not meet in build/signoff
+RUNS     = build/runs/$@-$(CORNER)-$(MODE)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist sim stab noise sweep layout pex rules pictures schematics plots model-check datasheet signoff-all check args
+.PHONY: all python netlist sim stab noise sweep layout pex rules pictures schematics plots model-check datasheet signoff-all check args
 .NOTPARALLEL:
 
 all: netlist
+
+# The Python packages that the post steps, layout scripts and tests import, installed where one is missing.
+PYTHON_PACKAGES := pytest numpy klayout
+
+python:
+	@python3 -c "import pytest, numpy, klayout.db" 2>/dev/null || \
+	  python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
 
 # xschem netlists each leaf into build/, one run at a time (several at once can cut a netlist).
 netlist: $(LEAVES:%=build/%.spice)
@@ -36,22 +45,25 @@ args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: CORNER=$(CORNER) is not valid; use one of: $(CORNERS)" >&2; exit 2;; esac
 
 # The whole amplifier at transistor level: its 0.1% settling time (t_settle_ns), rising and falling edges.
-sim: args netlist
-	$(SIM) settle --corner $(CORNER) --at fast=$(FAST) > build/sim.log || true
-	@cat build/sim.log; $(call PRINTED,t_settle_ns,build/sim.log)
+sim: args python pex
+	@mkdir -p build/runs
+	$(SIM) settle --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
+	@cat $(RUNS).log; $(call PRINTED,t_settle_ns,$(RUNS).log)
 
 # Phase margin by Tian's injection, loop closed at DC, amplify and reset phases.
-stab: args netlist
-	$(SIM) stab --corner $(CORNER) --at fast=$(FAST) > build/stab.log || true
-	@cat build/stab.log; $(call PRINTED,pm_deg,build/stab.log)
+stab: args python pex
+	@mkdir -p build/runs
+	$(SIM) stab --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
+	@cat $(RUNS).log; $(call PRINTED,pm_deg,$(RUNS).log)
 
 # Input-referred .noise integrated over 1 kHz-10 MHz (vn_in_uv) and 1 kHz-2.5 MHz (vn_in_slow_uv).
-noise: args netlist
-	$(SIM) noise --corner $(CORNER) --at fast=$(FAST) > build/noise.log || true
-	@cat build/noise.log; $(call PRINTED,vn_in_uv,build/noise.log)
+noise: args python pex
+	@mkdir -p build/runs
+	$(SIM) noise --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
+	@cat $(RUNS).log; $(call PRINTED,vn_in_uv,$(RUNS).log)
 
 # Every bench at every corner in both modes (offset: the nominal sample only), recorded in doc/sweep.md.
-sweep: netlist
+sweep: python pex
 	$(SIM) settle stab olgain noise offset supply startup psrr pedestal --corner $(subst $(eval) ,$(comma),$(CORNERS)) \
 	  --at fast=0,1 --samples 0 > build/sweep.log || true
 	@! grep -E "gave no value|ngspice:|has no value" build/sweep.log || { echo "make: a bench failed; see build/sweep.log" >&2; exit 1; }
@@ -60,16 +72,17 @@ sweep: netlist
 # Reset time needed after the pin changes into the mode MODE names (t_mode_us), and the shift of a change
 # with RST low (dv_mode_mv).
 .PHONY: mode crossings
-mode: args netlist
-	$(SIM) mode --corner $(CORNER) --at fast=$(FAST) > build/mode.log || true
-	@cat build/mode.log; $(call PRINTED,t_mode_us,build/mode.log)
+mode: args python pex
+	@mkdir -p build/runs
+	$(SIM) mode --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
+	@cat $(RUNS).log; $(call PRINTED,t_mode_us,$(RUNS).log)
 
 # Each block's shortest bench at the corner crossings, outside CI, recorded in doc/crossings.md, failures too.
 # The crossing corners are in bench/crossings.toml; each bench runs in the modes that its rows name.
 CROSSINGS        := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := startup olgain stab settle
 
-crossings: netlist
+crossings: python pex
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner \
@@ -85,7 +98,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl | python
 	@mkdir -p build/layout; rm -f $@ build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@! grep -E -i '^error|invalid command|can.t read|wrong # args' build/layout/$*.log || { echo "make: Magic failed on layout/$*.tcl; see build/layout/$*.log" >&2; exit 1; }
@@ -113,19 +126,21 @@ pex: layout netlist
 	    build/extracted/$$cell.wells.spice || exit 1; done
 
 # The model bench at CORNER: model/aalca.sv fitted to block runs of the drawn core, its 0.1% settling time
-# against the transistors' (t_model_ns, t_xtor_ns, settle_err_pct); the whole run is in build/model-check.log.
-model-check: args pex
-	$(SIM) model --corner $(CORNER) --at fast=$(FAST) --samples 0 > build/model-check.log || true
-	@$(call PRINTED,settle_err_pct,build/model-check.log)
+# against the transistors' (t_model_ns, t_xtor_ns, settle_err_pct); the whole run is in
+# build/runs/model-check-CORNER-MODE.log.
+model-check: args python pex
+	@mkdir -p build/runs
+	$(SIM) model --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
+	@$(call PRINTED,settle_err_pct,$(RUNS).log)
 	@for name in t_model_ns t_xtor_ns settle_err_pct; do \
-	  grep -o -E "[:,] $$name=[-0-9.e+]+" build/model-check.log | sed -E 's/^[:,] ([a-z_]+)=/\1 = /'; done
+	  grep -o -E "[:,] $$name=[-0-9.e+]+" $(RUNS).log | sed -E 's/^[:,] ([a-z_]+)=/\1 = /'; done
 
 # The datasheet's plots (doc/plot_*.png) from benches at the typical corner, nominal sample; not in make check.
 # signoff sim judges every row on whatever it ran, so its status is not the target's: plots.py fails when a
 # bench left no data.
 PLOTS := build/plots
 
-plots: pex
+plots: python pex
 	@mkdir -p $(PLOTS)
 	$(SIM) settle stab noise --corner tt --at fast=1 --samples 0 -j 2 --out $(PLOTS)/fast > $(PLOTS)/fast.log || true
 	$(SIM) noise --corner tt --at fast=0 --samples 0 --out $(PLOTS)/slow > $(PLOTS)/slow.log || true
@@ -146,7 +161,7 @@ datasheet:
 
 # The test command: netlist and layout from source, the project's tests and rules, every sign-off
 # configuration whole, the datasheet from that run (into build/, so the committed one stays), the open list.
-check: netlist layout rules pex
+check: python netlist layout rules pex
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	python3 doc/datasheet.py --out build/datasheet.md

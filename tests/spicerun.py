@@ -16,6 +16,7 @@ CORNERS = {
     "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 85, 3.0),
     "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", -20, 3.0),
     "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", -20, 3.6),
+    "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", 85, 3.6),
 }
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s*$", re.I)
 

@@ -13,7 +13,7 @@ PORTS = {
     "aalca_bias": "VDD VSS MODE VPB",
     "aalca_ota": "VDD VSS INP INN OUT N1 VPB",
     "aalca_comp": "VDD VSS N1 OUT VPB",
-    "aalca_fb": "VDD VSS VIN INN OUT RST",
+    "aalca_fb": "VDD VSS VIN INN OUT RST VREF",
 }
 
 

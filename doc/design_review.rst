@@ -10,7 +10,8 @@ AALCA design review
 -----------
 
 AALCA's plan was reviewed before any circuit existed (findings DR1 to DR11), read again against the
-specification (R2-1), and the first cut was reviewed once it had landed (RV1 to RV5). The table below holds
+specification (R2-1), the first cut was reviewed once it had landed (RV1 to RV5), and the drawn core once it
+had been extracted (RV6 to RV10). The table below holds
 every finding with its failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its status. "Built" means that the test or run exists and runs in ``make check``; the
 figures of the rows are in the README's results table, with the run that made them.
@@ -147,8 +148,50 @@ figures of the rows are in the README's results table, with the run that made th
      - ``make crossings`` runs each block's shortest bench at slow and cold, fast and hot at 3.0 V, and
        the passives against the transistors, and records the result
      - the crossings record, "AALCA: each block's shortest bench at the corner crossings" (every row met;
-       least phase margin 59.8 deg, ff at 85 C and 3.0 V, slow mode)
+       least phase margin 58.01 deg, ff at 85 C and 3.0 V, slow mode, in ``make crossings`` of step 5)
      - built
+   * - RV6
+     - in hold the reset PMOS leaks into INN (2 pA at ff, 3.6 V, 85 C), so the held output droops 4 mV/ms;
+       the same device and the dummy's gate on RSTB carry most of the held output's supply sensitivity; no
+       bench held longer than 6.4 us and no corner was fast and hot
+     - serious
+     - the reset switch is two transmission gates in series with X held at VREF in hold, TG2's PMOS in a
+       well on X, and an inverter chain that orders the edges; the fifth corner ff_hot in every
+       configuration. The supply coupling was measured: the dummy, not the PMOS, carries most of it (9.4
+       of 12.5 mV/V at tt in hand runs), and it is not cut, since a dummy that is off in hold cannot take back charge
+       ("AALCA design notes", step 5)
+     - the hold bench: the project's row hold_droop (at most 1 mV/ms over a 1 ms slow-mode hold) at every
+       corner, and hold_supply_mv_v (a 0.1 V supply step in hold) printed beside it
+     - built
+   * - RV7
+     - offset_sigma's fall from the schematic to the extracted core was explained by the kit's width and
+       length draw; 200 seeds show it is mostly the scatter of 30 samples
+     - serious
+     - the design notes and README corrected; a fixed-pattern record with 200 fixed seeds and a 95%
+       interval for the offset, pedestal and gain
+     - ``make fpn`` and the datasheet's fixed-pattern table
+     - open: the correction is made; the record comes with the column records of step 8
+   * - RV8
+     - comp_rz reads 1.245 against its 1.25 bound at ss_cold fast, so drawing aalca_fb or adding the
+       differential version's sense capacitors can flip it
+     - minor
+     - re-centre Mz for the load that the drawn cells give
+     - comp_rz at every corner after the change
+     - open: step 7, once aalca_fb is drawn
+   * - RV9
+     - the datasheet gives no load range over which the amplifier stays stable
+     - minor
+     - a load sweep of phase margin from 0.5 to 2 pF at the worst corner, with the largest load that holds
+       55 deg
+     - the sweep's record, named in the datasheet
+     - open: step 8
+   * - RV10
+     - two figures for the least phase margin at the crossings (59.8 and 58.73 deg); no gate area on RST
+       and MODE for the chip's antenna check
+     - minor
+     - one figure from the run named; the gate area each pin drives in the datasheet's pin table
+     - this table and the README give the crossing figure of step 5 (58.01 deg); the pin table
+     - open: the pin table comes with the datasheet of step 8
 
 2. Second review, case R2-1
 ---------------------------

@@ -67,9 +67,9 @@ tt, ss_hot, ss_cold, ff_cold and the row's modes.
 | psrr_100k (stretch) | >= 40 dB | 49.8 dB | ff_cold | extracted core | met |
 | noise_slow, 1 kHz-2.5 MHz (stretch; an estimate) | <= 150 uV | 53.5 uV | ss_hot | extracted core | met |
 
-The offset sigma fell from 1.62 mV on the schematic to 0.95 mV on the extracted core because the kit draws
-its width and length mismatch once a device instance with a sigma that does not shrink with size, and the
-extraction holds the pair as 24 one-finger devices where the schematic has two ("AALCA design notes", step 3).
+The offset sigma reads 0.95 mV on the extracted core over the row's 30 fixed seeds, against 1.62 mV on the
+schematic in step 2. Most of that difference is the scatter of 30 samples: with 200 seeds the two read 1.39
+and 1.31 mV ("AALCA design notes", step 3, and the design review's finding RV7).
 
 The project's own rows and goal, from the same run:
 
@@ -108,7 +108,7 @@ wiring with the NWell junctions (shown apart).
 Every bench at every corner in both modes on the schematics is in the sweep record, "AALCA: every bench at
 every corner in both modes" (`make sweep`, step 2), and the corner crossings on the drawn core are in
 "AALCA: each block's shortest bench at the corner crossings" (`make crossings` on 2026-12-25): every row met
-there, with the least phase margin 58.73 deg (ff, 3.0 V, 85 C, slow mode). What is not met or not built
+there, with the least phase margin 58.01 deg (ff, 3.0 V, 85 C, slow mode, `make crossings` of step 5). What is not met or not built
 yet is in signoff/pending, which `make check` prints.
 
 ## Use

@@ -20,12 +20,12 @@ Rows that the specification holds at fewer corners, dc_gain (ss_hot), settle_fas
 
 | row | limit | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|
-| settle_fast | at most 400 ns | 155.291 ns, met on the schematic | 118.595 ns, met on the schematic | 120.442 ns, met on the schematic | 148.697 ns, met on the schematic |
-| settle_slow | at most 1600 ns | 435.472 ns, met on the schematic | 244.987 ns, met on the schematic | 267.778 ns, met on the schematic | 383.727 ns, met on the schematic |
-| phase_margin | at least 55 deg | 69.35 deg, met on the schematic | 58.73 deg, met on the schematic | 59.3 deg, met on the schematic | 69.36 deg, met on the schematic |
+| settle_fast | at most 400 ns | 155.298 ns, met on the schematic | 118.568 ns, met on the schematic | 120.433 ns, met on the schematic | 148.691 ns, met on the schematic |
+| settle_slow | at most 1600 ns | 435.942 ns, met on the schematic | 245.133 ns, met on the schematic | 268.052 ns, met on the schematic | 384.059 ns, met on the schematic |
+| phase_margin | at least 55 deg | 68.62 deg, met on the schematic | 58.01 deg, met on the schematic | 58.54 deg, met on the schematic | 68.68 deg, met on the schematic |
 | dc_gain | at least 66 dB | 82.82418 dB, met | 75.09686 dB, met | 78.13497 dB, met | 81.57027 dB, met |
-| bias_startup | at most 150 us | 85.99 us, met on the schematic | 64.59 us, met on the schematic | 67.8 us, met on the schematic | 73.24 us, met on the schematic |
-| settle_fast_tt | at most 400 ns | 155.291 ns, met on the schematic | 118.595 ns, met on the schematic | 120.442 ns, met on the schematic | 148.697 ns, met on the schematic |
+| bias_startup | at most 150 us | 85.96 us, met on the schematic | 64.73 us, met on the schematic | 67.79 us, met on the schematic | 73.38 us, met on the schematic |
+| settle_fast_tt | at most 400 ns | 155.298 ns, met on the schematic | 118.568 ns, met on the schematic | 120.433 ns, met on the schematic | 148.691 ns, met on the schematic |
 
 ## 3. Failures
 
@@ -36,36 +36,36 @@ Every row that ran was met at every crossing, and every bench printed its figure
 Each line is one bench at one crossing and mode, as signoff sim printed it, in the rows' units.
 
 ```
-settle ss_cold fast=1: t_rise_ns=138.72, t_fall_ns=155.29, t_settle_ns=155.29
-settle ss_cold fast=0: t_rise_ns=435.47, t_fall_ns=289.15, t_settle_ns=435.47
-stab ss_cold fast=0: pm_amp_deg=99.43, pm_rst_deg=69.35, pm_deg=69.35, fc_mhz=16.293, gm_db=27.57
-stab ss_cold fast=1: pm_amp_deg=117.24, pm_rst_deg=73.88, pm_deg=73.88, fc_mhz=46.33, gm_db=21.6
+settle ss_cold fast=1: t_rise_ns=138.33, t_fall_ns=155.3, t_settle_ns=155.3
+settle ss_cold fast=0: t_rise_ns=435.94, t_fall_ns=289.17, t_settle_ns=435.94
+stab ss_cold fast=0: pm_amp_deg=99.39, pm_rst_deg=68.62, pm_deg=68.62, fc_mhz=16.156, gm_db=26.71
+stab ss_cold fast=1: pm_amp_deg=117.17, pm_rst_deg=73.13, pm_deg=73.13, fc_mhz=45.701, gm_db=22.05
 olgain ss_cold fast=0: a0=16475, f_unity=2.3632e+07, a0_db=84.337, gbw_mhz=23.632
 olgain ss_cold fast=1: a0=13842, f_unity=6.0083e+07, a0_db=82.824, gbw_mhz=60.083
-startup ss_cold fast=0: t_ramp_us=85.99, t_held_us=4.57, t_start_us=85.99
-startup ss_cold fast=1: t_ramp_us=85.91, t_held_us=4.89, t_start_us=85.91
-settle ff_hot_low fast=1: t_rise_ns=117, t_fall_ns=118.59, t_settle_ns=118.59
-settle ff_hot_low fast=0: t_rise_ns=244.99, t_fall_ns=206.45, t_settle_ns=244.99
-stab ff_hot_low fast=0: pm_amp_deg=95.91, pm_rst_deg=58.73, pm_deg=58.73, fc_mhz=19.899, gm_db=26.14
-stab ff_hot_low fast=1: pm_amp_deg=110.35, pm_rst_deg=61.78, pm_deg=61.78, fc_mhz=54.057, gm_db=20.96
+startup ss_cold fast=0: t_ramp_us=85.96, t_held_us=4.53, t_start_us=85.96
+startup ss_cold fast=1: t_ramp_us=85.92, t_held_us=4.66, t_start_us=85.92
+settle ff_hot_low fast=1: t_rise_ns=117.02, t_fall_ns=118.57, t_settle_ns=118.57
+settle ff_hot_low fast=0: t_rise_ns=245.13, t_fall_ns=206.25, t_settle_ns=245.13
+stab ff_hot_low fast=0: pm_amp_deg=95.64, pm_rst_deg=58.01, pm_deg=58.01, fc_mhz=19.755, gm_db=26.52
+stab ff_hot_low fast=1: pm_amp_deg=110.2, pm_rst_deg=60.96, pm_deg=60.96, fc_mhz=53.48, gm_db=21.38
 olgain ff_hot_low fast=0: a0=10844, f_unity=2.743e+07, a0_db=80.704, gbw_mhz=27.43
 olgain ff_hot_low fast=1: a0=5686.5, f_unity=6.8492e+07, a0_db=75.097, gbw_mhz=68.492
-startup ff_hot_low fast=0: t_ramp_us=59.31, t_held_us=0.42, t_start_us=59.31
-startup ff_hot_low fast=1: t_ramp_us=64.59, t_held_us=0.28, t_start_us=64.59
-settle ss_hot_bcs fast=1: t_rise_ns=118.59, t_fall_ns=120.44, t_settle_ns=120.44
-settle ss_hot_bcs fast=0: t_rise_ns=267.78, t_fall_ns=210.51, t_settle_ns=267.78
-stab ss_hot_bcs fast=0: pm_amp_deg=96.04, pm_rst_deg=59.3, pm_deg=59.3, fc_mhz=19.408, gm_db=26.45
-stab ss_hot_bcs fast=1: pm_amp_deg=110.86, pm_rst_deg=63.06, pm_deg=63.06, fc_mhz=51.678, gm_db=21.35
+startup ff_hot_low fast=0: t_ramp_us=59.94, t_held_us=0.42, t_start_us=59.94
+startup ff_hot_low fast=1: t_ramp_us=64.73, t_held_us=0.28, t_start_us=64.73
+settle ss_hot_bcs fast=1: t_rise_ns=118.59, t_fall_ns=120.43, t_settle_ns=120.43
+settle ss_hot_bcs fast=0: t_rise_ns=268.05, t_fall_ns=210.44, t_settle_ns=268.05
+stab ss_hot_bcs fast=0: pm_amp_deg=95.96, pm_rst_deg=58.54, pm_deg=58.54, fc_mhz=19.244, gm_db=26.85
+stab ss_hot_bcs fast=1: pm_amp_deg=110.76, pm_rst_deg=62.28, pm_deg=62.28, fc_mhz=51.015, gm_db=21.79
 olgain ss_hot_bcs fast=0: a0=13001, f_unity=2.7272e+07, a0_db=82.28, gbw_mhz=27.272
 olgain ss_hot_bcs fast=1: a0=8067.7, f_unity=6.7463e+07, a0_db=78.135, gbw_mhz=67.463
-startup ss_hot_bcs fast=0: t_ramp_us=61.01, t_held_us=0.61, t_start_us=61.01
-startup ss_hot_bcs fast=1: t_ramp_us=67.8, t_held_us=0.47, t_start_us=67.8
-settle ff_cold_wcs fast=1: t_rise_ns=138.7, t_fall_ns=148.7, t_settle_ns=148.7
-settle ff_cold_wcs fast=0: t_rise_ns=383.73, t_fall_ns=270.9, t_settle_ns=383.73
-stab ff_cold_wcs fast=0: pm_amp_deg=99.94, pm_rst_deg=69.36, pm_deg=69.36, fc_mhz=17.875, gm_db=27.08
-stab ff_cold_wcs fast=1: pm_amp_deg=117.37, pm_rst_deg=72.5, pm_deg=72.5, fc_mhz=51.906, gm_db=21.17
+startup ss_hot_bcs fast=0: t_ramp_us=61.09, t_held_us=0.63, t_start_us=61.09
+startup ss_hot_bcs fast=1: t_ramp_us=67.79, t_held_us=0.47, t_start_us=67.79
+settle ff_cold_wcs fast=1: t_rise_ns=138.55, t_fall_ns=148.69, t_settle_ns=148.69
+settle ff_cold_wcs fast=0: t_rise_ns=384.06, t_fall_ns=270.83, t_settle_ns=384.06
+stab ff_cold_wcs fast=0: pm_amp_deg=99.86, pm_rst_deg=68.68, pm_deg=68.68, fc_mhz=17.757, gm_db=26.23
+stab ff_cold_wcs fast=1: pm_amp_deg=117.26, pm_rst_deg=71.72, pm_deg=71.72, fc_mhz=51.386, gm_db=20.5
 olgain ff_cold_wcs fast=0: a0=14589, f_unity=2.4988e+07, a0_db=83.28, gbw_mhz=24.988
 olgain ff_cold_wcs fast=1: a0=11982, f_unity=6.3802e+07, a0_db=81.57, gbw_mhz=63.802
-startup ff_cold_wcs fast=0: t_ramp_us=71.52, t_held_us=0.86, t_start_us=71.52
-startup ff_cold_wcs fast=1: t_ramp_us=73.24, t_held_us=0.52, t_start_us=73.24
+startup ff_cold_wcs fast=0: t_ramp_us=71.66, t_held_us=0.81, t_start_us=71.66
+startup ff_cold_wcs fast=1: t_ramp_us=73.38, t_held_us=0.52, t_start_us=73.38
 ```

@@ -288,6 +288,11 @@ crossings the least phase margin is now 58.73 deg (ff, 3.0 V, 85 C, slow mode; `
 - Fix: none needed. The drawn figure is the one signed off, and the schematic's stays in the step 2
   records; the physical width and length variation of a wide device averages over its width as the
   extraction's does.
+- Correction (design review RV7): that mechanism explains little of the drop. With 200 fixed seeds the
+  schematic read 1.39 mV and the extracted core 1.31 mV (95% interval 1.19 to 1.45 mV), and the kit's
+  Pelgrom terms alone give 1.25 mV by hand. Seeds 1 to 30 happen to be the lowest of six 30-seed blocks
+  on the extracted core, so most of the drop is the scatter of 30 samples, whose sigma is uncertain by
+  about 13%. The row's 30 samples stay as the specification fixes them.
 
 ## Step 4: the real-number model
 
@@ -360,3 +365,64 @@ byte-identical build/aalca_*.spice for all four leaves (compared with cmp), LVS 
 still matched, and tests/faults/no_startup.patch was regenerated from the new aalca_bias.sch, whose
 layout part is unchanged. `make schematics` renders them as doc/schematic_CELL.png.
 
+
+## Step 5: the reset switch in hold, the fifth corner, a fresh clone
+
+### The held output drooped 4.4 mV/ms at ff_hot (aalca_fb)
+- Failed: with RST low after the rising step, the held output fell 4.40 mV over 1 ms at ff_hot in slow
+  mode, four times the 1 mV band of the step, and 0.40 mV/ms at ff_cold (hand runs of bench/hold.sp on
+  the single switch, reltol 1e-5). The design review found the same (RV6).
+- Cause: the reset PMOS sat with its drain on INN, its gate on RSTB and its well on VDD. In hold its gate
+  stands 2.6 V above INN, and gate-induced drain leakage with the drain junction puts 2.06 pA into INN at
+  ff_hot (a hand .op of the device alone). Gate-induced leakage comes from tunnelling, so it stays at cold.
+  With the gate at INN's level the device drew 0.5 pA, and with its well at INN's level nothing.
+- Fix: the switch is two transmission gates in series, OUT - TG1 - X - TG2 - INN, and in hold M8 ties X
+  to VREF, which INN follows within the offset. TG2's PMOS sits in a well of its own on X, so its INN
+  junction sees about 0 V in hold. A well on OUT instead was rejected because the differential version
+  takes its outputs down to 0.5 V with INN near 0.9 V, which would forward-bias that junction by 0.4 V
+  (76 pA at ff_hot, hand run). aalca_fb gains the port VREF. The droop is now 0.02 to 0.18 mV/ms at the
+  five corners (hold_droop in the sign-off run of this step).
+
+### Two gates in series doubled the pedestal's sensitivity to edge order (aalca_fb)
+- Failed: with both gates switched by RST and the half-size dummy on RSTB, the pedestal read +11.1 mV at
+  ff_cold and +11.8 mV at ff_hot (hand runs of bench/pedestal.sp), against -3.3 and -2.8 mV for the single
+  switch.
+- Cause: TG1 and TG2 opened together, so X floated and TG2's channel charge had nowhere to go but INN. The
+  half-size dummy takes back only half of it.
+- Fix: four inverters in a chain order the edges: TG2 opens first (RSTA) while TG1 still ties X to the
+  output, so its charge splits half and half as in a single switch; the dummy turns on with RSTAB; TG1
+  opens last (RSTD). Each inverter restores a sharp edge, so the order holds for a slow RST. The pedestal
+  is now -0.28 mV at ff_cold with 2 ns edges and -0.6 to -1.1 mV over the corners with a 20 ns RST edge,
+  where the single switch read -2.1 to -6.5 mV (hand runs).
+
+### The series switch cost reset-phase margin (aalca_fb)
+- Seen: the worst phase margin, slow mode at ff_hot, fell from 59.62 to 58.71 deg with TG1 10 um and TG2
+  2.5 um (hand runs of bench/stab.sp), from X's capacitance and TG1's share of Ron.
+- Fix: a wider TG1 did not help (58.51 deg at 20 um, because X and OUT gain junction); a wider TG2 did,
+  against a larger dummy. TG2 is 3 um with a 1.5 um dummy (58.99 deg), TG1 10 um. The sign-off run of
+  this step reads 58.89 deg there with X's wire load and well (10 fF).
+
+### The hold bench drifted by itself (bench/hold.sp)
+- Failed: at the default tolerances the held output rose 0.83 mV/ms at tt (27 C), where no junction leaks.
+- Cause: the held node floats, and ngspice's truncation error at reltol 1e-3 moves its charge.
+- Fix: the bench runs at reltol 1e-5 and vntol 1e-8. The droop at tt read 0.097 mV/ms there and 0.12 mV/ms
+  at reltol 1e-6 with abstol 1e-15 (hand runs), so it has converged.
+
+### The supply coupling in hold is the dummy's (aalca_fb)
+- Seen: a 0.1 V supply step in hold shifts the held output by -9.4 to -13.0 mV per volt at the five
+  corners (hold_supply_mv_v, information, in the sign-off run of this step). With the dummy's gate on a copy of RSTB that the step does not reach,
+  it read -3.1 mV/V at tt instead of -12.5 mV/V (hand runs), and the PMOS gates took a further 0.2 mV/V.
+- Cause: in hold the dummy is on, and its whole gate capacitance couples RSTB, which is VDD, into INN.
+- Fix: none in this step. The single switch coupled -8.8 to -14.8 mV/V in hand runs of the same bench;
+  the worst corner (ff_hot) is now 12% lower, and ss_hot 5% higher with the wider dummy. A dummy that is
+  off in hold cannot take back TG2's charge, so only a quieter high level on RSTAB would cut this.
+
+### make sim failed on a fresh clone (Makefile)
+- Failed: on a clone with no build/, `make sim` netlisted the schematics and then signoff reported the
+  extracted netlists of the drawn leaves as missing, and `make check` stopped at pytest, which the
+  machine's Python lacks.
+- Cause: sim, stab, noise and mode depended on the netlists alone, though the configuration simulates the
+  drawn leaves from their extraction, and only .ci/run installed the Python packages.
+- Fix: those targets depend on pex (which draws and extracts), a target `python` installs pytest, numpy and
+  klayout where one is missing, and each target writes its runs to a folder of its own under build/runs,
+  so that two targets started together do not meet in signoff's build folder.

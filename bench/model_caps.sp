@@ -11,22 +11,21 @@
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VMODE mode 0 {fast*vdd}
-VREF vref 0 1.0
 
 * Cin and Cw: VIN driven, INN and OUT held, reset open
-XF1 vdd vss vin1 inn1 out1 vss vref aalca_fb
+XF1 vdd vss vin1 inn1 out1 vss aalca_fb
 VIN1  vin1 0 dc 2.0 ac 1
 VINN1 inn1 0 dc 1.0
 VOUT1 out1 0 dc 1.5
 
 * Cf: OUT driven
-XF2 vdd vss vin2 inn2 out2 vss vref aalca_fb
+XF2 vdd vss vin2 inn2 out2 vss aalca_fb
 VIN2  vin2 0 dc 2.0
 VINN2 inn2 0 dc 1.0
 VOUT2 out2 0 dc 1.5 ac 1
 
 * Ron: reset closed at the reset level, OUT driven
-XF3 vdd vss vin3 inn3 out3 vdd vref aalca_fb
+XF3 vdd vss vin3 inn3 out3 vdd aalca_fb
 VIN3  vin3 0 dc 2.0
 VINN3 inn3 0 dc 1.0
 VOUT3 out3 0 dc 1.0 ac 1

@@ -13,7 +13,7 @@ xota  VDD VSS VREF INN OA N1 VPB aalca_ota
 * lead compensation
 xcomp VDD VSS N1 OA VPB aalca_comp
 * feedback network and reset switch
-xfb   VDD VSS VIN INN VOUT RST VREF aalca_fb
+xfb   VDD VSS VIN INN VOUT RST aalca_fb
 
 * routes between the leaves
 * Not drawn: estimates at 0.15 fF/um for the leaves placed side by side. The drawn leaves' own wiring

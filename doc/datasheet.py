@@ -24,6 +24,7 @@ PLOTS      = {"settling": "plot_settling.png", "loopgain": "plot_loopgain.png", 
 LAYOUTS    = {cell: f"layout_{cell}.png" for cell in DRAWN}
 SCHEMATICS = {cell: f"schematic_{cell}.png" for cell in LEAVES}
 
+COUNTS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -404,8 +405,9 @@ def section_conditions(config):
         "figures. VOUT drives a 1 pF sampling capacitor, and VIN comes through a 5 kOhm source impedance with "
         "10 ns edges.",
         "",
-        "Every figure is judged at the four corners of the following table. The slow corners carry the kit's "
-        "worst-case rppd and cap_cmim corners (wcs) and the fast corner the best-case ones (bcs).",
+        f"Every figure is judged at the {COUNTS.get(len(config['corners']), len(config['corners']))} corners of the "
+        "following table. The slow corners carry the kit's worst-case rppd and cap_cmim corners (wcs) and the fast "
+        "corners the best-case ones (bcs).",
         "",
         "| corner | process | supply | temperature | rppd and cap_cmim |",
         "|---|---|---|---|---|",

@@ -155,11 +155,10 @@ figures of the rows are in the README's results table, with the run that made th
        the same device and the dummy's gate on RSTB carry most of the held output's supply sensitivity; no
        bench held longer than 6.4 us and no corner was fast and hot
      - serious
-     - the reset switch is two transmission gates in series with X held at VREF in hold, TG2's PMOS in a
-       well on X, and an inverter chain that orders the edges; the fifth corner ff_hot in every
-       configuration. The supply coupling was measured: the dummy, not the PMOS, carries most of it (9.4
-       of 12.5 mV/V at tt in hand runs), and it is not cut, since a dummy that is off in hold cannot take back charge
-       ("AALCA design notes", step 5)
+     - the gate PMOS at the kit's least width with its gate in hold on a quiet rail VQ (1.3 V above INN,
+       not 2.6 V), the dummy's gate on VQ too; the fifth corner ff_hot in every configuration. The supply
+       coupling was traced to the dummy, not the PMOS ("AALCA design notes", step 5). A first fix with two
+       gates in series and X held at VREF was withdrawn after the review of this step (S5-1)
      - the hold bench: the project's row hold_droop (at most 1 mV/ms over a 1 ms slow-mode hold) at every
        corner, and hold_supply_mv_v (a 0.1 V supply step in hold) printed beside it
      - built
@@ -202,3 +201,60 @@ signed error, 100 (t_model - t_xtor) / t_xtor, a model that settles in 200 ns ag
 reads -33% and passes (the review's worked example, not a simulation). That is the likely direction of
 error, since a two-pole model leaves out the mirror's pole-zero pair and the input pair's gradual limiting,
 both of which lengthen the transistors' settling. The model bench prints the magnitude of the error.
+
+3. Review of the reset switch in hold
+-------------------------------------
+
+The first fix of RV6, two transmission gates in series with their middle node X held at VREF, was read
+and simulated by one reviewer who had no part in it, in scratch decks at the five corners and with slow
+RST edges. Each finding below names the fix that now stands and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - status
+   * - S5-1
+     - every conversion drew 11 fC from VREF (10 to 12 fC over the corners) as TG1's channel charge left X
+       and the hold switch refilled it; 2000 columns on one 500 Ohm reference with 100 pF to 1 nF at the pin
+       failed to settle
+     - serious
+     - the two-gate switch is withdrawn. The single gate draws nothing from VREF, whose only load in the
+       cell is the op-amp's gate, and aalca_fb keeps the architecture's ports
+     - the settle, pedestal and hold benches at every corner, with VREF through 500 Ohm and 5 pF
+     - built
+   * - S5-2
+     - a 0.1 V supply step in hold still moved the held output 13 mV/V (1.3 mV at ff_hot): the dummy's gate
+       on RSTAB, which is VDD in hold, carries 8.6 of it
+     - serious
+     - the dummy's and the PMOS's gates are driven from the quiet rail VQ; the shift is now -4.8 to
+       -6.3 mV/V, most of it the op-amp's own
+     - hold_supply_mv_v, printed by the hold bench at every corner; no limit is set, since the
+       specification gives the supply rejection only at 100 kHz (the stretch row psrr_100k)
+     - built
+   * - S5-3
+     - pytest failed in a fresh clone: the datasheet test's recorded run had no ff_hot model run, and the
+       datasheet still wrote "the four corners"
+     - serious
+     - the recorded run is taken again from the sign-off of this step, and the datasheet counts the corners
+       of the configuration
+     - tests/test_datasheet.py in ``make check``
+     - built
+   * - S5-4
+     - the pedestal moved 3.4 mV between a 2 ns and a 200 ns RST edge at ff_cold
+     - minor
+     - four inverters sharpen RST before the gate and the dummy; the two edges now give pedestals within
+       0.2 mV of each other
+     - the pedestal bench's second copy, a 200 ns RST edge through 200 Ohm, in the row reset_pedestal
+     - built
+   * - S5-5
+     - the README and the datasheet still described the first switch
+     - minor
+     - both describe the switch that stands
+     - the README and the datasheet
+     - built

@@ -31,8 +31,9 @@ capture. Four blocks, each an xschem schematic under design/, joined in design/a
 - **aalca_comp** (VDD VSS N1 OUT VPB): Cc = 0.52 pF cap_cmim in series with the triode nulling device Mz,
   whose gate a replica holds at Rz = (1/gm6)(1 + CL/Cc) in both modes (CL = 1.5 pF, the amplify-phase load).
 - **aalca_fb** (VDD VSS VIN INN OUT RST): Cin = 4 and Cf = 1 units of 0.5 pF cap_cmim, the reset
-  transmission gate (its NMOS conducts alone at the 1.0 V reset level) with a half-size dummy, RST to RSTB
-  inverter.
+  transmission gate (its NMOS conducts alone at the 1.0 V reset level) with its dummy, four inverters that
+  sharpen RST, and a fifth on a quiet rail (VQ, about 2.4 V from VDD through rhigh into three diodes) that
+  holds the gate PMOS and the dummy in hold, so that neither ties INN to VDD.
 
 VREF, the reset level, must be held at 1.0 V by a source of at most 500 Ohm, with 5 pF of decoupling to VSS
 at the pin. Every bench drives it that way, from a 1.0 V source through 500 Ohm with 5 pF at the pin. The

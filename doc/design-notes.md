@@ -371,51 +371,53 @@ layout part is unchanged. `make schematics` renders them as doc/schematic_CELL.p
 ### The held output drooped 4.4 mV/ms at ff_hot (aalca_fb)
 - Failed: with RST low after the rising step, the held output fell 4.40 mV over 1 ms at ff_hot in slow
   mode, four times the 1 mV band of the step, and 0.40 mV/ms at ff_cold (hand runs of bench/hold.sp on
-  the single switch, reltol 1e-5). The design review found the same (RV6).
-- Cause: the reset PMOS sat with its drain on INN, its gate on RSTB and its well on VDD. In hold its gate
-  stands 2.6 V above INN, and gate-induced drain leakage with the drain junction puts 2.06 pA into INN at
-  ff_hot (a hand .op of the device alone). Gate-induced leakage comes from tunnelling, so it stays at cold.
-  With the gate at INN's level the device drew 0.5 pA, and with its well at INN's level nothing.
-- Fix: the switch is two transmission gates in series, OUT - TG1 - X - TG2 - INN, and in hold M8 ties X
-  to VREF, which INN follows within the offset. TG2's PMOS sits in a well of its own on X, so its INN
-  junction sees about 0 V in hold. A well on OUT instead was rejected because the differential version
-  takes its outputs down to 0.5 V with INN near 0.9 V, which would forward-bias that junction by 0.4 V
-  (76 pA at ff_hot, hand run). aalca_fb gains the port VREF. The droop is now 0.02 to 0.18 mV/ms at the
-  five corners (hold_droop in the sign-off run of this step).
+  the first switch, reltol 1e-5). The design review found the same (RV6).
+- Cause: the reset PMOS, W = 1 um, sat with its drain on INN, its gate on RSTB and its well on VDD. In hold
+  its gate stands 2.6 V above INN, and gate-induced drain leakage with the drain junction put 2.06 pA into
+  INN at ff_hot (a hand .op of the device alone). With the gate at INN's level the device drew 0.5 pA, and
+  with its well at INN's level nothing. Gate-induced leakage comes from tunnelling, so it stays at cold.
+- First fix, withdrawn: two transmission gates in series, OUT - TG1 - X - TG2 - INN, with X tied to VREF in
+  hold and TG2's PMOS in a well on X. It cut the droop to 0.18 mV/ms, but the review of this step showed
+  that every conversion then drew 11 fC from VREF as TG1's channel charge left X and M8 refilled it (S5-1):
+  with 2000 columns on one 500 Ohm reference and 100 pF to 1 nF at the pin, a conversion failed to settle.
+  It also needed a VREF port on aalca_fb, left the supply coupling where it was (S5-2), and an ordering
+  chain of four inverters to keep the pedestal. A capacitor on X in place of the VREF switch drew no charge,
+  but left X without a DC level in hold.
+- Fix: one transmission gate as before, its PMOS at the kit's least width (0.3 um, it never conducts at
+  the 1.0 V reset level), and its gate in hold on a quiet rail VQ, 2.27 to 2.56 V over the corners, about
+  1.3 V above INN rather than 2.6 V. VQ comes from VDD through a 0.82 MOhm rhigh into three NMOS diodes,
+  0.3 to 2.1 uA, with 0.2 pF to hold it. The devices now put 74 fA into INN at ff_hot (hand .op), and the
+  droop reads 0.02 to 0.11 mV/ms at the five corners (`signoff sim ... hold` of this step).
 
-### Two gates in series doubled the pedestal's sensitivity to edge order (aalca_fb)
-- Failed: with both gates switched by RST and the half-size dummy on RSTB, the pedestal read +11.1 mV at
-  ff_cold and +11.8 mV at ff_hot (hand runs of bench/pedestal.sp), against -3.3 and -2.8 mV for the single
-  switch.
-- Cause: TG1 and TG2 opened together, so X floated and TG2's channel charge had nowhere to go but INN. The
-  half-size dummy takes back only half of it.
-- Fix: four inverters in a chain order the edges: TG2 opens first (RSTA) while TG1 still ties X to the
-  output, so its charge splits half and half as in a single switch; the dummy turns on with RSTAB; TG1
-  opens last (RSTD). Each inverter restores a sharp edge, so the order holds for a slow RST. The pedestal
-  is now -0.28 mV at ff_cold with 2 ns edges and -0.6 to -1.1 mV over the corners with a 20 ns RST edge,
-  where the single switch read -2.1 to -6.5 mV (hand runs).
+### The dummy tied the held output to the supply (aalca_fb)
+- Failed: a 0.1 V supply step in hold shifted the held output by -8.8 to -14.8 mV per volt on the first
+  switch (hand runs of bench/hold.sp), 1.3 mV at ff_hot, outside the 1 mV band. The design review had
+  counted the reset PMOS as the cause (RV6).
+- Cause: in hold the dummy is on, and its whole gate capacitance couples RSTB, which is VDD, into INN. With
+  the dummy's gate on a copy of RSTB that the step did not reach, the shift fell from -12.5 to -3.1 mV/V
+  at tt; the PMOS's gate took only 0.2 mV/V more.
+- Fix: the dummy's gate is driven from VQ too, by an inverter of its own, and VQ moves 0.04 to 0.19 V per
+  volt of supply. The shift now reads -4.8 to -6.3 mV/V (hold_supply_mv_v, information), most of it the
+  op-amp's own. The dummy's gate swings 2.3 to 2.6 V instead of VDD, so it is 2.2 um wide, not half of
+  M1's 2.5 um.
 
-### The series switch cost reset-phase margin (aalca_fb)
-- Seen: the worst phase margin, slow mode at ff_hot, fell from 59.62 to 58.71 deg with TG1 10 um and TG2
-  2.5 um (hand runs of bench/stab.sp), from X's capacitance and TG1's share of Ron.
-- Fix: a wider TG1 did not help (58.51 deg at 20 um, because X and OUT gain junction); a wider TG2 did,
-  against a larger dummy. TG2 is 3 um with a 1.5 um dummy (58.99 deg), TG1 10 um. The sign-off run of
-  this step reads 58.89 deg there with X's wire load and well (10 fF).
+### A slow RST edge moved the pedestal (aalca_fb)
+- Failed: with RST falling in 200 ns through 200 Ohm, with no bench inverter ahead of the pin, the pedestal
+  moved by 3.4 mV against a 2 ns edge at ff_cold (hand runs with two inverters in the cell; the review of
+  this step measured the same slope on the two-gate switch, S5-4). A column line's RST edge degrades
+  along a row, so the pedestal would too.
+- Cause: a slow edge reached the gate and the dummy through one or two inverters still slow, and the share
+  of the channel charge that goes to INN depends on how fast the gate falls.
+- Fix: four inverters sharpen RST before the gate (RSTS) and the quiet inverter (RSTQ). The pedestal bench
+  now runs a second copy with the 200 ns edge, and reset_pedestal holds the larger magnitude: -2.91 to
+  +3.47 mV over the corners, the two edges within 0.2 mV of each other (`signoff sim ... pedestal`).
 
 ### The hold bench drifted by itself (bench/hold.sp)
 - Failed: at the default tolerances the held output rose 0.83 mV/ms at tt (27 C), where no junction leaks.
 - Cause: the held node floats, and ngspice's truncation error at reltol 1e-3 moves its charge.
-- Fix: the bench runs at reltol 1e-5 and vntol 1e-8. The droop at tt read 0.097 mV/ms there and 0.12 mV/ms
-  at reltol 1e-6 with abstol 1e-15 (hand runs), so it has converged.
-
-### The supply coupling in hold is the dummy's (aalca_fb)
-- Seen: a 0.1 V supply step in hold shifts the held output by -9.4 to -13.0 mV per volt at the five
-  corners (hold_supply_mv_v, information, in the sign-off run of this step). With the dummy's gate on a copy of RSTB that the step does not reach,
-  it read -3.1 mV/V at tt instead of -12.5 mV/V (hand runs), and the PMOS gates took a further 0.2 mV/V.
-- Cause: in hold the dummy is on, and its whole gate capacitance couples RSTB, which is VDD, into INN.
-- Fix: none in this step. The single switch coupled -8.8 to -14.8 mV/V in hand runs of the same bench;
-  the worst corner (ff_hot) is now 12% lower, and ss_hot 5% higher with the wider dummy. A dummy that is
-  off in hold cannot take back TG2's charge, so only a quieter high level on RSTAB would cut this.
+- Fix: the bench runs at reltol 1e-5 and vntol 1e-8. On the first switch the droop at tt then read
+  0.097 mV/ms; on the two-gate switch 0.111 mV/ms there and 0.117 mV/ms at reltol 1e-6 with abstol 1e-15
+  (hand runs), so the bench has converged.
 
 ### make sim failed on a fresh clone (Makefile)
 - Failed: on a clone with no build/, `make sim` netlisted the schematics and then signoff reported the

@@ -2,6 +2,7 @@
 # loopgain.py: phase margin of both loops from the stab bench
 # ---------------------------------------------------------------------------
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -9,7 +10,8 @@ import numpy as np
 
 from wrdata import TableError, read_table
 
-PHASES = {"amp": ("stab_amp.dat", "ta"), "rst": ("stab_rst.dat", "tr")}
+PHASES    = {"amp": ("stab_amp.dat", "ta"), "rst": ("stab_rst.dat", "tr")}
+CM_PHASES = {"cm_amp": ("stab_cm_amp.dat", "tca"), "cm_rst": ("stab_cm_rst.dat", "tcr")}
 
 
 def read_loop(path, vector):
@@ -47,20 +49,8 @@ def margins(freq, loop):
     return float(pm), float(10**logf / 1e6), float(gm), ""
 
 
-def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: loopgain.py RUN_FOLDER")
-
-    # both tables are read before any figure is printed
-    found = {}
-    for phase, (name, vector) in PHASES.items():
-        try:
-            found[phase] = margins(*read_loop(Path(argv[1]) / name, vector))
-        except TableError as error:
-            sys.exit(f"loopgain: error: {error}")
-        if not np.all(np.isfinite(found[phase][:3])):
-            sys.exit(f"loopgain: error: the {phase} phase's margins are not finite: {found[phase][:3]}")
-
+def report(found, loop):
+    """Print each phase's margin and the worse phase's figures, under the loop's prefix ("" or "cm_")."""
     # A phase that fails an assertion prints 0 deg, a failing figure; message lines never hold " = ".
     for phase, (pm, fc, gm, why) in found.items():
         if why:
@@ -68,10 +58,31 @@ def main(argv):
         print(f"pm_{phase}_deg = {pm:.2f}")
     worse = min(found, key=lambda phase: found[phase][0])
     pm, fc, gm, _ = found[worse]
-    print(f"loopgain: the worse loop is the {worse} phase")
-    print(f"pm_deg = {pm:.2f}")
-    print(f"fc_mhz = {fc:.3f}")
-    print(f"gm_db = {gm:.2f}")
+    print(f"loopgain: the worse {'common-mode ' if loop else ''}loop is the {worse} phase")
+    print(f"pm_{loop}deg = {pm:.2f}")
+    print(f"fc_{loop}mhz = {fc:.3f}")
+    print(f"gm_{loop}db = {gm:.2f}")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Phase margins of the stab bench's loops.")
+    parser.add_argument("folder", type=Path, help="the run's folder")
+    parser.add_argument("--cm", action="store_true", help="also the common-mode loop (stab_fd)")
+    args = parser.parse_args(argv[1:])
+
+    # every table is read before any figure is printed
+    loops = {"": PHASES, "cm_": CM_PHASES} if args.cm else {"": PHASES}
+    found = {loop: {} for loop in loops}
+    for loop, phases in loops.items():
+        for phase, (name, vector) in phases.items():
+            try:
+                found[loop][phase] = margins(*read_loop(args.folder / name, vector))
+            except TableError as error:
+                sys.exit(f"loopgain: error: {error}")
+            if not np.all(np.isfinite(found[loop][phase][:3])):
+                sys.exit(f"loopgain: error: the {phase} phase's margins are not finite: {found[loop][phase][:3]}")
+    for loop in loops:
+        report(found[loop], loop)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import numpy as np
 
 from wrdata import TableError, read_table
 
-COLUMNS = ("time", "v(vsrc)", "v(vout)")
+COLUMNS = ("time", "v(vsrc)", "v(vout)")    # the output column's name can be given (--output)
 
 # levels, windows and validity
 LEVEL_TOL   = 0.01   # a sample within 1% of the input's swing is at a level
@@ -22,8 +22,8 @@ BAND        = 1e-3   # 0.1% of the step
 HOLD_TOL    = 0.01   # the deck makes the holds equal: a last hold over 1% short is a cut record
 
 
-def read_record(path):
-    data = read_table(path, COLUMNS)
+def read_record(path, output=COLUMNS[2]):
+    data = read_table(path, COLUMNS[:2] + (output.lower(),))
     return data[:, 0], data[:, 1], data[:, 2]
 
 
@@ -168,7 +168,8 @@ def measure(t, vsrc, vout, rest, step, n_edges):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="0.1% settling time of the settle bench's record.")
-    parser.add_argument("file", help="wrdata record: time, v(vsrc), v(vout)")
+    parser.add_argument("file", help="wrdata record: time, v(vsrc) and the output")
+    parser.add_argument("--output", default=COLUMNS[2], help="the output column's name (default v(vout))")
     parser.add_argument("--rest", type=float, default=1.0, help="output rest (reset) level, V")
     parser.add_argument("--step", type=float, default=1.0, help="expected output step size, V")
     parser.add_argument("--edges", type=int, default=2, help="input edges the deck makes (>= 2)")
@@ -177,7 +178,7 @@ def main(argv=None):
         parser.error("--step must be positive and --edges at least 2")
 
     try:
-        t, vsrc, vout = read_record(args.file)
+        t, vsrc, vout = read_record(args.file, args.output)
         results = measure(t, vsrc, vout, args.rest, args.step, args.edges)
         worst = {}
         for direction, figure, _ in results:

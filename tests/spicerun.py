@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-LEAVES = ("aalca_bias", "aalca_ota", "aalca_comp", "aalca_fb")
+LEAVES = ("aalca_bias", "aalca_ota", "aalca_comp", "aalca_fb", "aalca_fd_ota", "aalca_cmfb")
 # the specification's corners: MOS, rppd and MIM sections, temperature, vdd
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", 27, 3.3),
@@ -33,7 +33,7 @@ def leaves():
     return "\n".join(texts)
 
 
-def run(deck, folder, corner="tt", params=None, with_leaves=True, minutes=10):
+def run(deck, folder, corner="tt", params=None, with_leaves=True, minutes=10, leaf_text=None):
     """Run the deck text in its own folder; return the log and its "name = number" lines as a dict."""
     mos, res, cap, temp, vdd = CORNERS[corner]
     folder = Path(folder)
@@ -49,7 +49,7 @@ def run(deck, folder, corner="tt", params=None, with_leaves=True, minutes=10):
              f".lib {KIT}/models/cornerRES.lib {res}",
              f".lib {KIT}/models/cornerCAP.lib {cap}",
              f".temp {temp}", f".param vdd={vdd}",
-             leaves() if with_leaves else "",
+             (leaf_text if leaf_text is not None else leaves()) if with_leaves else "",
              body,
              *(f".param {name}={value}" for name, value in (params or {}).items()),
              ".end"]

@@ -2,6 +2,7 @@
 # test_netlists.py: leaf port order and sizing notes
 # ---------------------------------------------------------------------------
 
+import importlib.util
 import re
 
 import pytest
@@ -13,7 +14,9 @@ PORTS = {
     "aalca_bias": "VDD VSS MODE VPB",
     "aalca_ota": "VDD VSS INP INN OUT N1 VPB",
     "aalca_comp": "VDD VSS N1 OUT VPB",
-    "aalca_fb": "VDD VSS VIN INN OUT RST VREF",
+    "aalca_fb": "VDD VSS VIN INN OUT RST",
+    "aalca_fd_ota": "VDD VSS INP INN OUTP OUTN N1P N1N VPB VCMC SENSE",
+    "aalca_cmfb": "VDD VSS OUTP OUTN VCM VCMC VPB SENSE",
 }
 
 
@@ -45,3 +48,13 @@ def test_sizes_beside_devices(cell):
     assert devices
     missing = [name for name in devices if not named(name, texts)]
     assert not missing, f"no reason written beside {missing}"
+
+
+def test_fd_leaves_match_their_generator(tmp_path):
+    # design/aalca_fd_ota.sch, aalca_cmfb.sch and their symbols are typed out by design/fd_leaves.py
+    spec = importlib.util.spec_from_file_location("fd_leaves", ROOT / "design" / "fd_leaves.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    module.main(tmp_path)
+    for name in ("aalca_fd_ota.sch", "aalca_cmfb.sch", "aalca_fd_ota.sym", "aalca_cmfb.sym"):
+        assert (tmp_path / name).read_text() == (ROOT / "design" / name).read_text(), f"rerun design/fd_leaves.py"

@@ -3,7 +3,8 @@
 # make_cases.py: writes the loopgain.py test tables
 # ---------------------------------------------------------------------------
 # Every folder here holds a stab_amp.dat and a stab_rst.dat written by this script, in the format of the
-# stab deck's wrdata (wr_singlescale, wr_vecnames, numdgt 10). Rerun it after any change here.
+# stab deck's wrdata (wr_singlescale, wr_vecnames, numdgt 10); the cm_ folders add stab_fd's common-mode
+# tables, stab_cm_amp.dat and stab_cm_rst.dat. Rerun it after any change here.
 
 import math
 import sys
@@ -61,7 +62,8 @@ def table_text(name, pole2, names=None):
 # ---------------------------------------------------------------------------
 
 def build():
-    """Every case: folder -> ({file: text or None for no file}, expected (pm_amp_deg, pm_rst_deg) or None)."""
+    """Every case: folder -> ({file: text or None for no file}, expected margins or None): (pm_amp_deg,
+    pm_rst_deg), and for the cm_ folders (pm_amp_deg, pm_rst_deg, pm_cm_amp_deg, pm_cm_rst_deg)."""
     good, poor = POLE2["good"], POLE2["poor"]
     amp = table_text("ta", good)
     rst = table_text("tr", poor)
@@ -87,6 +89,19 @@ def build():
     }
     for name, text in garbled.items():
         cases[name] = ({"stab_amp.dat": amp, "stab_rst.dat": text}, None)
+
+    # common-mode loops beside good DM loops: each CM phase the worse one in turn, a CM table missing
+    dm = {"stab_amp.dat": table_text("ta", good), "stab_rst.dat": table_text("tr", good)}
+    good_pm, poor_pm = expected
+    cases["cm_amp_worse"] = (
+        dict(dm, **{"stab_cm_amp.dat": table_text("tca", poor), "stab_cm_rst.dat": table_text("tcr", good)}),
+        (good_pm, good_pm, poor_pm, good_pm),
+    )
+    cases["cm_rst_worse"] = (
+        dict(dm, **{"stab_cm_amp.dat": table_text("tca", good), "stab_cm_rst.dat": table_text("tcr", poor)}),
+        (good_pm, good_pm, good_pm, poor_pm),
+    )
+    cases["cm_missing"] = (dict(dm, **{"stab_cm_amp.dat": table_text("tca", good), "stab_cm_rst.dat": None}), None)
     return cases
 
 

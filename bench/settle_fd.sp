@@ -1,0 +1,86 @@
+* settle_fd: AALCA_FD's 0.1% settling of a 1 V differential step, and its output common mode in hold
+* ---------------------------------------------------------------------------
+* settle_fd.sp: differential settling and common-mode error
+* ---------------------------------------------------------------------------
+.include design/aalca_fd.spice
+
+* timing, holds four times the limit
+.param fast  = 1
+.param hold  = {fast > 0.5 ? 1.6u : 6.4u}
+.param trst  = {fast > 0.5 ? 1u : 4u}
+.param t1    = {trst + 0.3u}
+.param t2    = {t1 + hold}
+.param tstop = {t2 + hold + 20n}
+.param tmax  = {fast > 0.5 ? 0.5n : 2n}
+
+* supplies
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VMODE mode 0 {fast*vdd}
+
+* common-mode reference line
+VCMS vcms 0 1.0
+RCM vcms vcm 500
+CCM vcm 0 5p
+
+* pixel column on VINP, -0.25 V then back; the column's reference on VINN, held
+VSRC vsrc 0 PWL(0 2.0 {t1} 2.0 {t1+10n} 1.75 {t2} 1.75 {t2+10n} 2.0)
+RSFP vsrc vinp 5k
+VREFN vrefn 0 2.0
+RSFN vrefn vinn 5k
+
+* reset clock through a bench inverter
+VCK rstn 0 PWL(0 0 {trst} 0 {trst+2n} {vdd})
+XCKP rst rstn vdd vdd sg13_hv_pmos w=2u l=0.4u
+XCKN rst rstn vss vss sg13_hv_nmos w=1u l=0.45u
+
+* amplifier and ADC loads
+XDUT vdd vss vinp vinn vcm voutp voutn rst mode aalca_fd
+CLP voutp vss 1p
+CLN voutn vss 1p
+
+.save v(vsrc) v(voutp) v(voutn) v(vcm)
+* the common-mode clamp's two followers (design review FD3), by their schematic names
+.save @n.xdut.xamp.xota.xm11p.nsg13_hv_nmos[ids] @n.xdut.xamp.xota.xm11n.nsg13_hv_nmos[ids]
+.csparam tstop={tstop}
+.csparam tmax={tmax}
+.csparam t1={t1}
+.csparam t2={t2}
+.csparam tlim={fast > 0.5 ? 400n : 1.6u}
+* ngspice's stepping cannot find the operating point of the differential core and the feedback
+* networks' quiet rails without a start: it falls back to a transient one, which can leave the inputs
+* near 1.66 V. The nodesets below give a true operating point at every corner and on 30 mismatch seeds.
+.nodeset v(voutp)=1 v(voutn)=1
+.nodeset v(xdut.xamp.inn)=1 v(xdut.xamp.inp)=1 v(xdut.xamp.n1p)=0.72 v(xdut.xamp.n1n)=0.72 v(xdut.xamp.vcmc)=1.1 v(xdut.xamp.sense)=1
+.nodeset v(xdut.xamp.vpb)=1.95 v(xdut.xamp.xota.tail)=2.0 v(xdut.xamp.xota.vfix)=1.3 v(xdut.xamp.xcmfb.etail)=2.1
+.nodeset v(xdut.xamp.xfbp.vq)=2.4 v(xdut.xamp.xfbp.vd2)=1.6 v(xdut.xamp.xfbp.vd3)=0.8 v(xdut.xamp.xfbn.vq)=2.4 v(xdut.xamp.xfbn.vd2)=1.6 v(xdut.xamp.xfbn.vd3)=0.8
+
+.control
+* tran here, never as a .tran line: batch mode would run the transient twice
+tran 1n $&tstop 0 $&tmax
+
+* the differential record for bench/settling.py
+let vout_diff = v(voutp) - v(voutn)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(vsrc) vout_diff
+
+* Common-mode error in hold, in mV: the worst of both holds once the settling limit has passed. During
+* an edge the common mode moves by tens of mV and comes back before the differential output settles.
+let vcm_abs = abs(1e3*((v(voutp) + v(voutn))/2 - v(vcm)))
+let t1s = $&t1 + $&tlim
+let t2s = $&t2 + $&tlim
+meas tran vcm_rise max vcm_abs from=$&t1s to=$&t2
+meas tran vcm_fall max vcm_abs from=$&t2s to=$&tstop
+let vcm_err_mv = (vcm_rise gt vcm_fall)*vcm_rise + (vcm_rise le vcm_fall)*vcm_fall
+print vcm_err_mv
+
+* The clamp must be off in normal operation: its larger current over the same windows, in nA.
+let clamp = 1e9*(@n.xdut.xamp.xota.xm11p.nsg13_hv_nmos[ids] + @n.xdut.xamp.xota.xm11n.nsg13_hv_nmos[ids])
+meas tran clamp_rise max clamp from=$&t1s to=$&t2
+meas tran clamp_fall max clamp from=$&t2s to=$&tstop
+let clamp_na = (clamp_rise gt clamp_fall)*clamp_rise + (clamp_rise le clamp_fall)*clamp_fall
+print clamp_na
+quit
+.endc
+.end

@@ -34,8 +34,9 @@ CLB voutb vss 1p
 
 .csparam tstop={tstop}
 .control
-* tran here, never as a .tran line: batch mode would run the transient twice
-tran 100n $&tstop 0 200n uic
+* Tran here, never as a .tran line: batch mode would run the transient twice. A 100 ns first step stopped
+* at the initial time point at the crossing ss_hot_bcs ("timestep too small" on the ramped copy's N1).
+tran 10n $&tstop 0 200n uic
 
 * supply currents for bench/startup.py
 let ia = -i(vdda)

@@ -258,3 +258,56 @@ RST edges. Each finding below names the fix that now stands and the test or run 
      - both describe the switch that stands
      - the README and the datasheet
      - built
+
+4. Review of the differential plan
+----------------------------------
+
+The fully differential version's plan was reviewed before its cells existed, by one reviewer who had no
+part in it, with two small ngspice checks. The plan was mended for each finding; the table names the test
+or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - status
+   * - FD1
+     - a CMFB that senses inside Tian's probes closes the common-mode loop past them, so the in-phase run
+       finds no crossing
+     - serious
+     - aalca_cmfb senses VOUTP and VOUTN, past the probes; stab_fd injects in phase for the CM loop and in
+       antiphase for the DM loop, in both phases
+     - tests/test_stab_measure.py: stab_fd's control section on a differential macromodel reads its DM and
+       CM margins (45.0 and 58.8 deg); tests/test_fd_benches.py: a fixed VCMC fails both in-phase runs.
+       The review's check that twice the error pair's tail raises the CM crossover by sqrt(2) to 2 is a
+       listed miss (1.25 times), as is the same check with twice the pair's width (1.20 times)
+     - built; two listed misses
+   * - FD2
+     - VCMC's pole at fT/(2K + 1) near the DM reset crossover leaves the CM loop with about 37 deg
+     - serious
+     - the CMFB's diode carries the controlled load's current (K = 1) and controls 30% of the load; the CM
+       crossover sits 6 times or more under VCMC's pole
+     - phase_margin_cm at every corner, both modes and phases (62.3 deg worst, ff_hot slow); stab_fd prints
+       fc_cm_mhz; tests/test_fd_benches.py: twice the VCMC wire load at ff_hot in slow mode holds 55 deg
+     - built
+   * - FD3
+     - in reset with both outputs at VDD the pair is cut off and a state at 44 uA holds
+     - serious
+     - a common-mode clamp, NMOS followers from VDD with their gates on SENSE, pulls N1P and N1N up when the
+       sensed common mode rises; off in normal operation
+     - bias_startup on startup_fd's four starts, rails at VDD and at VSS included, at every corner and mode;
+       settle_fd prints the clamp's current over the settled holds (0.4 pA fast, 10 pA slow at ff_cold)
+     - built
+   * - FD4
+     - with both outputs at one rail every offset sample reads about 0 mV and the sigma passes
+     - minor
+     - offset_fd prints 1000 mV where either output lies more than 50 mV from VCM or the operating point
+       fell back to a transient one
+     - tests/test_fd_benches.py: VCMC forced to 0 V prints 1000 mV, a 10 mV source at INP reads 10.0 mV,
+       and log cases for a transient operating point, a latched and a one-sided output
+     - built

@@ -114,7 +114,8 @@ yet is in signoff/pending, which `make check` prints.
 
 ## Use
 
-On a fresh machine with the tools below, these do all the set-up themselves (they netlist the schematics):
+On a fresh machine with the tools below, these do all the set-up themselves (they install the Python packages
+that are missing, netlist the schematics, draw and extract the drawn leaves):
 
     make sim MODE=fast CORNER=tt      # the whole amplifier at transistor level: its settling time, t_settle_ns
     make check                        # the tests: netlist, layout, rules, extraction, pytest, signoff run on
@@ -123,13 +124,16 @@ On a fresh machine with the tools below, these do all the set-up themselves (the
 Also `make stab MODE=slow` (phase margin by Tian's injection, loop closed at DC), `make noise MODE=fast`
 (input-referred .noise integrated over 1 kHz-10 MHz), `make mode MODE=fast` (the mode bench: reset time
 needed after a change into that mode) and `make sweep`. MODE is fast or slow; CORNER is one
-of tt, ss_hot, ss_cold, ff_cold; anything else stops with a message naming the valid values.
+of tt, ss_hot, ss_cold, ff_cold, ff_hot; VARIANT is se (aalca, the default) or fd (aalca_fd, the fully
+differential version) for sim, stab, noise and model-check; anything else stops with a message naming the
+valid values. Each target writes its runs to build/runs/TARGET-VARIANT-CORNER-MODE/, so targets started
+together do not meet.
 
 `make model-check CORNER=ss_hot` runs the model bench at that corner: it fits the real-number model
 model/aalca.sv to block runs of the drawn core (open-loop response, operating-point currents, capacitors,
 offset and noise), runs the settle bench's stimulus through the transistors and through the model in
 Icarus Verilog, and prints t_model_ns, t_xtor_ns and settle_err_pct (the whole run is in
-build/model-check.log). The model takes MODE and RST as the amplifier does; MODE must change only while
+build/runs/model-check-se-CORNER-MODE.log). The model takes MODE and RST as the amplifier does; MODE must change only while
 RST is high, and a change made with RST low warns and shifts the held output, as the transistors do.
 
 `make datasheet` writes doc/datasheet.md from the last sign-off run under build/signoff/ and fails on a

@@ -428,3 +428,62 @@ layout part is unchanged. `make schematics` renders them as doc/schematic_CELL.p
 - Fix: those targets depend on pex (which draws and extracts), a target `python` installs pytest, numpy and
   klayout where one is missing, and each target writes its runs to a folder of its own under build/runs,
   so that two targets started together do not meet in signoff's build folder.
+
+## Step 6: the differential version on transistors
+
+aalca_fd_ota and aalca_cmfb were sized in scratch decks at the five corners (hand runs; decks kept outside
+the project), and design/fd_leaves.py types out their schematics. The figures below come from
+`signoff run signoff/aalca_fd.toml` of this step (schematic leaves with wire-load estimates, the drawn
+aalca_bias and aalca_comp extracted), unless a note names a hand run.
+
+### ngspice found no reset-phase operating point (bench/*_fd.sp)
+- Failed: every differential bench's operating point fell back to ngspice's transient one (the log's
+  "Transient op started"), and the amplify-phase copies of stab_fd then sat with both op-amp inputs near
+  1.66 V: the DM amplify loop read 1.3 dB at 10 Hz and loopgain.py printed 0 deg. offset_fd, which prints
+  1000 mV for a transient operating point (design review FD4), failed every sample.
+- Cause: in reset each side is a follower, and the clamp, the controlled loads and the CMFB leave a fold in
+  the DC solution that gmin and source stepping do not get past. A VDD sweep at ss_cold fast shows one state
+  above 2.62 V, so the circuit has no second state at its rated supply; the trouble is the solver's.
+- Fix: each differential bench gives nodesets for the core's nodes (inputs and outputs 1 V, N1 0.72 V, VCMC
+  1.1 V, VPB 1.95 V, TAIL 2.0 V, VFIX 1.3 V, ETAIL 2.1 V) and for each feedback network's quiet rail. No run of
+  this step's sign-off fell back, at any corner or on any of the 30 mismatch samples.
+
+### The common-mode error read the edges (bench/settle_fd.sp)
+- Failed: measured from the input edge to the end of the hold, the output common mode left VCM by 22 to
+  38 mV in fast mode and 55 to 69 mV in slow mode (hand runs), against the plan's 20 mV for the hold.
+- Cause: during an edge the single-sided drive moves the common mode, and the CMFB brings it back within
+  180 ns, before the differential output settles.
+- Fix: vcm_err_mv is the worst error over each hold once the settling limit has passed (400 ns fast,
+  1.6 us slow): 0.84 to 3.6 mV at the five corners. It is printed as information; with mismatch, 30 seeds
+  at tt gave a common-mode error sigma of 11.3 mV and at most 23 mV (hand runs), set by the VFIX leg (M9,
+  M10) and the error pair, which no row holds.
+
+### Two starts stopped at their first time point (bench/startup_fd.sp)
+- Failed: the rail starts stopped at the initial time point in 3 of 20 hand runs, and in the sign-off run
+  the held start stopped there at ff_cold in slow mode ("timestep too small" in the bias's output leg), so
+  bias_startup had no figure.
+- Cause: with uic every node without an initial condition starts at 0 V, including VINP, VINN and VCM
+  behind their bench resistors, and a 100 ns first step leaves the solver too far to go.
+- Fix: the copies start VINP, VINN and VCM at their sources' levels, and the transient's first step is
+  10 ns. bench/startup.sp had the same stop at the crossing ss_hot_bcs with the new reset switch and got the
+  same first step.
+
+### The clamp held the outputs at the supply at low voltage (aalca_fd_ota)
+- Seen: with 1 um followers, a VDD sweep in reset at ss_cold fast kept both outputs at the supply below
+  2.72 V (hand run).
+- Cause: the cell has no VCM pin, so the clamp compares SENSE with N1 itself through its own threshold; a
+  weak follower cannot pull N1 up far enough while M7 holds the outputs high.
+- Fix: 4 um followers, whose high state ends at 2.62 V, 0.38 V under the rated 3.0 V. In normal operation
+  they carry 0.4 pA (fast) and 10 pA (slow) at ff_cold over the settled holds (settle_fd's clamp_na), far
+  under the 1% of the half tail current that design review FD3 allows.
+
+### The common-mode crossover follows the error pair less than planned (aalca_cmfb)
+- Seen: design review FD1 expected twice the error pair's tail to move the common-mode crossover up by
+  sqrt(2) to 2. It moved 1.25 times (9.00 to 11.26 MHz at tt fast), and twice the pair's width at the same
+  currents moved it 1.20 times (9.00 to 10.80 MHz) (tests/test_fd_benches.py on the schematic).
+- Cause: the loop balances the error pair's half current against the controlled load's (K = 1), so a
+  larger tail leaves the pair's gm on the sensing side almost where it was. That does not explain the
+  width case, whose cause was not isolated in this step.
+- Fix: none to the design; the margin rows hold at every corner (62.3 deg worst). Both cases stay in the
+  tests as listed misses (signoff/pending), and the measurement itself is shown on a differential
+  macromodel of known DM and CM margins, and by a fixed VCMC, which opens the loop and fails the in-phase run.

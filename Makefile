@@ -2,22 +2,26 @@
 # Makefile: AALCA's netlists, benches and test command
 # ---------------------------------------------------------------------------
 # The specification's make targets. `make check` is the test command (CI runs it).
-# MODE is fast or slow (the amplifier's MODE pin: fast is MODE high); CORNER is one of the specification's.
+# MODE is fast or slow (the amplifier's MODE pin: fast is MODE high); CORNER is one of the specification's;
+# VARIANT is se (aalca, single-ended) or fd (aalca_fd, fully differential) for sim, stab, noise, model-check.
 
-MODES   := fast slow
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-MODE    ?= fast
-CORNER  ?= tt
-LEAVES  := aalca_bias aalca_ota aalca_comp aalca_fb aalca_fd_ota aalca_cmfb
-CONFIG  := signoff/aalca.toml
-FAST     = $(if $(filter fast,$(MODE)),1,0)
+MODES    := fast slow
+CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
+VARIANTS := se fd
+MODE     ?= fast
+CORNER   ?= tt
+VARIANT  ?= se
+LEAVES   := aalca_bias aalca_ota aalca_comp aalca_fb aalca_fd_ota aalca_cmfb
+CONFIG    = $(if $(filter fd,$(VARIANT)),signoff/aalca_fd.toml,signoff/aalca.toml)
+FD        = $(if $(filter fd,$(VARIANT)),_fd,)
+FAST      = $(if $(filter fast,$(MODE)),1,0)
 SIM      = signoff sim $(CONFIG)
 # signoff sim judges every row on whatever it ran (a slow-mode run "misses" the fast-mode rows), so its exit
 # status is not the target's: a target fails when the bench did not print its figure.
 PRINTED  = grep -q -E '[:,] $(1)=[-0-9]' $(2) || { echo "make: the bench printed no $(1); see $(2)" >&2; exit 1; }
 comma   := ,
 # each target's runs in a folder of its own, so that targets started together do not meet in build/signoff
-RUNS     = build/runs/$@-$(CORNER)-$(MODE)
+RUNS     = build/runs/$@-$(VARIANT)-$(CORNER)-$(MODE)
 export PDK := ihp-sg13g2
 
 .PHONY: all python netlist sim stab noise sweep layout pex rules pictures schematics plots model-check datasheet signoff-all check args
@@ -43,23 +47,24 @@ build/%.spice: design/%.sch design/%.sym
 args:
 	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "make: MODE=$(MODE) is not valid; use one of: $(MODES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: CORNER=$(CORNER) is not valid; use one of: $(CORNERS)" >&2; exit 2;; esac
+	@case " $(VARIANTS) " in *" $(VARIANT) "*) ;; *) echo "make: VARIANT=$(VARIANT) is not valid; use one of: $(VARIANTS)" >&2; exit 2;; esac
 
 # The whole amplifier at transistor level: its 0.1% settling time (t_settle_ns), rising and falling edges.
 sim: args python pex
 	@mkdir -p build/runs
-	$(SIM) settle --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
+	$(SIM) settle$(FD) --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
 	@cat $(RUNS).log; $(call PRINTED,t_settle_ns,$(RUNS).log)
 
 # Phase margin by Tian's injection, loop closed at DC, amplify and reset phases.
 stab: args python pex
 	@mkdir -p build/runs
-	$(SIM) stab --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
+	$(SIM) stab$(FD) --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
 	@cat $(RUNS).log; $(call PRINTED,pm_deg,$(RUNS).log)
 
 # Input-referred .noise integrated over 1 kHz-10 MHz (vn_in_uv) and 1 kHz-2.5 MHz (vn_in_slow_uv).
 noise: args python pex
 	@mkdir -p build/runs
-	$(SIM) noise --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
+	$(SIM) noise$(FD) --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
 	@cat $(RUNS).log; $(call PRINTED,vn_in_uv,$(RUNS).log)
 
 # Every bench at every corner in both modes (offset: the nominal sample only), recorded in doc/sweep.md.
@@ -93,7 +98,7 @@ crossings: python pex
 # Drawn cells: each layout/CELL.tcl places the kit's generators in Magic and writes build/layout/CELL.gds.
 # Magic leaves a Tcl error in its log and goes on, so the log is read as well as the GDS's presence.
 # An earlier run's .mag names generated subcells that were never saved, so each draw starts afresh.
-DRAWN   := aalca_ota aalca_comp aalca_bias
+DRAWN   := aalca_ota aalca_comp aalca_bias aalca_fb aalca_fd_ota aalca_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -129,6 +134,7 @@ pex: layout netlist
 # against the transistors' (t_model_ns, t_xtor_ns, settle_err_pct); the whole run is in
 # build/runs/model-check-CORNER-MODE.log.
 model-check: args python pex
+	@! test "$(VARIANT)" = fd || { echo "make: the differential model (model_fd) is not built yet; see signoff/pending" >&2; exit 1; }
 	@mkdir -p build/runs
 	$(SIM) model --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
 	@$(call PRINTED,settle_err_pct,$(RUNS).log)

@@ -50,13 +50,13 @@ class BenchError(Exception):
 # ---------------------------------------------------------------------------
 # ngspice runs
 # ---------------------------------------------------------------------------
-def deck_text(template, header, netlist, fast, control=""):
+def deck_text(template, header, netlist, fast, control="", amplifier=AMPLIFIER):
     """A bench deck with the corner's header, the cells' netlist and the mode; control lines at '* currents'."""
     text = Path(template).read_text()
-    include = ".include design/aalca.spice"
+    include = f".include design/{amplifier.name}"
     if text.count(include) != 1:
-        raise BenchError(f"{template} does not include design/aalca.spice exactly once")
-    text = text.replace(include, f'.include "{header}"\n.include "{netlist}"\n.include "{AMPLIFIER}"')
+        raise BenchError(f"{template} does not include design/{amplifier.name} exactly once")
+    text = text.replace(include, f'.include "{header}"\n.include "{netlist}"\n.include "{amplifier}"')
 
     # the last .param wins
     if not re.search(r"(?m)^\.end\s*$", text):
@@ -248,10 +248,10 @@ def settle_run(folder, header, netlist, fast):
     return settle_time(sub / "settle.dat", strict=True)
 
 
-def settle_time(path, strict):
+def settle_time(path, strict, rest=SETTLE_REST, output="v(vout)"):
     """Worst edge's settling time, s, by the settle bench's own measure; its messages are printed."""
-    t, vsrc, vout = settling.read_record(path)
-    results = settling.measure(t, vsrc, vout, SETTLE_REST, SETTLE_STEP, 2)
+    t, vsrc, vout = settling.read_record(path, output)
+    results = settling.measure(t, vsrc, vout, rest, SETTLE_STEP, 2)
     for _, _, message in results:
         if message:
             print(f"{path.name}: {message}")
@@ -277,34 +277,35 @@ def model_parameters(fits, caps, vos, en, load):
     return params
 
 
-def write_parameters(path, params, note):
-    lines = ["// " + "-" * 75, f"// {path.name}: model parameters, written by bench/model.py",
+def write_parameters(path, params, note, top="aalca_tb"):
+    lines = ["// " + "-" * 75, f"// {path.name}: model parameters, written by the model bench",
              "// " + "-" * 75, f"// {note}", "module aalca_params;"]
     width = max(len(name) for name in params)
     for name, value in params.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BenchError(f"the model parameter {name} is not finite")
         text = str(value) if isinstance(value, int) else f"{value:.6e}"
-        lines.append(f"  defparam aalca_tb.dut.{name:<{width}} = {text};")
+        lines.append(f"  defparam {top}.dut.{name:<{width}} = {text};")
     lines.append("endmodule")
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, params, fast, noise=False, seed=NOISE_SEED, note="fitted by bench/model.py"):
-    """Compiles and runs the model's testbench; the record's path."""
+def run_model(folder, params, fast, noise=False, seed=NOISE_SEED, note="fitted by bench/model.py",
+              sources=(MODEL, TESTBENCH)):
+    """Compiles and runs the model's testbench (the last of sources, module NAME_tb); the record's path."""
+    top = sources[-1].stem
     stem = "model_noise" if noise else "model_settle"
     params = dict(params) | ({"NOISE_ON": 1, "SEED": seed} if noise else {"NOISE_ON": 0})
     params_file = folder / f"{stem}_params.sv"
-    write_parameters(params_file, params, note)
+    write_parameters(params_file, params, note, top)
     record = folder / f"{stem}.dat"
     record.unlink(missing_ok=True)
     binary = folder / f"{stem}.vvp"
-    defines = [f"-Paalca_tb.FAST={int(fast)}", f"-Paalca_tb.NOISE_RUN={int(noise)}",
-               f'-Paalca_tb.OUT="{record.name}"']
+    defines = [f"-P{top}.FAST={int(fast)}", f"-P{top}.NOISE_RUN={int(noise)}", f'-P{top}.OUT="{record.name}"']
     if noise:
-        defines += [f"-Paalca_tb.SAMPLE_NS={NOISE_SAMPLE_NS}", f"-Paalca_tb.RECORD_NS={NOISE_RECORD_NS}"]
-    compile_line = ["iverilog", "-g2012", "-s", "aalca_tb", "-s", "aalca_params", *defines, "-o", str(binary),
-                    str(MODEL), str(TESTBENCH), str(params_file)]
+        defines += [f"-P{top}.SAMPLE_NS={NOISE_SAMPLE_NS}", f"-P{top}.RECORD_NS={NOISE_RECORD_NS}"]
+    compile_line = ["iverilog", "-g2012", "-s", top, "-s", "aalca_params", *defines, "-o", str(binary),
+                    *map(str, sources), str(params_file)]
     for command in (compile_line, ["vvp", "-n", binary.name]):
         try:
             done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * ICARUS_MINUTES)
@@ -318,10 +319,10 @@ def run_model(folder, params, fast, noise=False, seed=NOISE_SEED, note="fitted b
     return record
 
 
-def closed_loop_response(path, freq):
+def closed_loop_response(path, freq, output="v(vout)"):
     """The model's own closed-loop transfer from VIN's source to VOUT at freq, from its settle record's first
     edge: the transform of the output's derivative over that of the input's."""
-    t, vsrc, vout = settling.read_record(path)
+    t, vsrc, vout = settling.read_record(path, output)
     edges = settling.input_edges(t, vsrc)
     if len(edges) < 2:
         raise BenchError(f"{path.name} holds no two input edges")
@@ -333,7 +334,7 @@ def closed_loop_response(path, freq):
     return (phase @ rising_out) / (phase @ rising_in)
 
 
-def model_noise(path, settle_record, band):
+def model_noise(path, settle_record, band, output="v(vout)"):
     """Input-referred rms noise of a noise record in band, V: Welch's estimate of the output density divided
     by the model's own closed-loop response, its mean density taken over the whole band."""
     rows = read_table(path, ("time", "v(vout)"), minimum_rows=1000)
@@ -354,7 +355,7 @@ def model_noise(path, settle_record, band):
     inside = (freq >= max(low, 2 * freq[1])) & (freq <= high)
     if inside.sum() < 10:
         raise BenchError(f"{path.name} is too short for the band {low:g}-{high:g} Hz")
-    response = np.abs(closed_loop_response(settle_record, freq[inside]))
+    response = np.abs(closed_loop_response(settle_record, freq[inside], output))
     density = float(np.mean(power[inside] / response**2))
     return math.sqrt(density * (high - low))
 
@@ -381,11 +382,11 @@ def environment():
     return Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"]), Path(values["SIGNOFF_DIR"]), int(fast), values["SIGNOFF_CORNER"]
 
 
-def bench_load(path=ROOT / "bench" / "settle.sp"):
+def bench_load(path=ROOT / "bench" / "settle.sp", line=r"CL\s+vout\s+vss"):
     """The settle bench's output load, F."""
-    match = re.search(r"(?im)^CL\s+vout\s+vss\s+(\S+)\s*$", path.read_text())
+    match = re.search(rf"(?im)^{line}\s+(\S+)\s*$", path.read_text())
     if not match:
-        raise BenchError(f"{path} has no line 'CL vout vss VALUE'")
+        raise BenchError(f"{path} has no load line '{line} VALUE'")
     text = match[1].lower()
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}.get(text[-1])
     if scale is None:

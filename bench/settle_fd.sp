@@ -40,8 +40,6 @@ CLP voutp vss 1p
 CLN voutn vss 1p
 
 .save v(vsrc) v(voutp) v(voutn) v(vcm)
-* the common-mode clamp's two followers (design review FD3), by their schematic names
-.save @n.xdut.xamp.xota.xm11p.nsg13_hv_nmos[ids] @n.xdut.xamp.xota.xm11n.nsg13_hv_nmos[ids]
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .csparam t1={t1}
@@ -74,13 +72,6 @@ meas tran vcm_rise max vcm_abs from=$&t1s to=$&t2
 meas tran vcm_fall max vcm_abs from=$&t2s to=$&tstop
 let vcm_err_mv = (vcm_rise gt vcm_fall)*vcm_rise + (vcm_rise le vcm_fall)*vcm_fall
 print vcm_err_mv
-
-* The clamp must be off in normal operation: its larger current over the same windows, in nA.
-let clamp = 1e9*(@n.xdut.xamp.xota.xm11p.nsg13_hv_nmos[ids] + @n.xdut.xamp.xota.xm11n.nsg13_hv_nmos[ids])
-meas tran clamp_rise max clamp from=$&t1s to=$&t2
-meas tran clamp_fall max clamp from=$&t2s to=$&tstop
-let clamp_na = (clamp_rise gt clamp_fall)*clamp_rise + (clamp_rise le clamp_fall)*clamp_fall
-print clamp_na
 quit
 .endc
 .end

@@ -72,18 +72,4 @@ at 2 MHz and cost 4 deg. W L = 5 um2: 2 mV delvto sigma, a common-mode error onl
 T {MDC VCMC diode: W=1.8u L=3u, the size of each controlled load M4P/M4N (K = 1, design review FD2)
 VCMC pole gm/C = 30 uS / 71 fF = 67 MHz fast, 31 MHz slow at tt; at least 6x the CM crossover at every corner} 1300 150 0 0 0.25 0.25 {}
 T {MDR: MDC's twin in the VCM branch, so that MEP and MEN see equal VDS} 1300 230 0 0 0.25 0.25 {}
-T {WIRE LOADS} 300 480 0 0 0.3 0.3 {}
-L 3 300 500 2700 500 {}
-C {capa.sym} 400 580 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 550 0 1 {name=l29 lab=SENSE}
-C {lab_pin.sym} 400 610 0 1 {name=l30 lab=VSS}
-C {capa.sym} 560 580 0 0 {name=CW2 m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 560 550 0 1 {name=l31 lab=ETAIL}
-C {lab_pin.sym} 560 610 0 1 {name=l32 lab=VSS}
-C {capa.sym} 720 580 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 720 550 0 1 {name=l33 lab=VCMC}
-C {lab_pin.sym} 720 610 0 1 {name=l34 lab=VSS}
-T {Estimates, this cell stays schematic: route 0.15 fF/um of Metal1 or Metal2
-CW1 SENSE: 60 um between the resistors, the capacitors and the pair
-CW2 ETAIL: the pair's n-well (about 120 um2 and 46 um of edge, 25 fF) and 30 um of route
-CW3 VCMC: 30 um from MEP to MDC} 1300 530 0 0 0.25 0.25 {}
+T {WIRING: the drawn cell's C-only extraction replaces the wire-load estimates; layout/well_junction.py adds the ETAIL well's junction} 300 480 0 0 0.3 0.3 {}

@@ -28,8 +28,6 @@ C {sg13g2_pr/cap_cmim.sym} 1090 -30 0 0 {name=C5 model=cap_cmim w=18.205e-6 l=18
 C {sg13g2_pr/sg13_hv_nmos.sym} 1470 -30 2 1 {name=M1 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1290 -30 2 1 {name=M2 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1610 -240 2 1 {name=M3 l=0.45u w=2.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {capa.sym} 140 120 0 0 {name=CW1 m=1 value=25f footprint=1206 device="wire load"}
-C {capa.sym} 1750 120 0 0 {name=CW2 m=1 value=8f footprint=1206 device="wire load"}
 N 240 -120 450 -120 {}
 N 450 -120 660 -120 {}
 N 660 -120 870 -120 {}
@@ -60,7 +58,6 @@ N 240 0 240 60 {}
 N 450 0 450 60 {}
 N 660 0 660 60 {}
 N 870 0 870 60 {}
-N 140 60 140 90 {}
 N 1090 60 1310 60 {}
 N 1310 60 1490 60 {}
 N 1490 60 1750 60 {}
@@ -68,7 +65,6 @@ N 1750 60 1850 60 {}
 N 1090 0 1090 60 {}
 N 1310 0 1310 60 {}
 N 1490 0 1490 60 {}
-N 1750 60 1750 90 {}
 C {lab_pin.sym} 1450 -30 0 0 {name=l2 lab=RSTS}
 C {lab_pin.sym} 1270 -30 0 0 {name=l3 lab=RSTQ}
 C {lab_pin.sym} 1590 -240 0 0 {name=l4 lab=RSTQ}
@@ -76,9 +72,6 @@ C {lab_pin.sym} 1490 -30 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} 1310 -30 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 1630 -240 0 1 {name=l7 lab=VSS}
 N 0 200 140 200 {}
-N 140 200 1750 200 {}
-N 140 150 140 200 {}
-N 1750 150 1750 200 {}
 
 T {Sharpening chain, RST -> RSTB1 -> RST2 -> RSTB3 -> RSTS, and the quiet inverter RSTS -> RSTQ} 240 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 420 0 0 {name=M5 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -213,7 +206,3 @@ T {R1: rhigh, w=0.5u l=300u, 0.82 MOhm at tt -- feeds 0.3 to 2.1 uA into the dio
 M17-M19: NMOS diodes W=4u L=1u in series -- VQ = 2.27 to 2.56 V over the corners: the dummy's VGS is
 1.3 V or more, and M2 stays off with OUT at 2 V
 C6: cap_cmim 11.5u square, 0.2 pF -- holds VQ while M16 charges the dummy's gate (about 10 fC, 50 mV)} 0 1200 0 0 0.3 0.3 {}
-T {WIRE LOADS (estimates; this cell stays schematic): route 0.15 fF/um of Metal1 or Metal2,
-MIM bottom plate (Metal5) 7.1 aF/um2 and 27.5 aF/um of edge: 2.4 + 2.0 = 4.4 fF a unit} 0 1360 0 0 0.3 0.3 {}
-T {CW1 VIN: the four Cin bottom plates (17.6 fF) and 50 um of route from the column pin} 0 1440 0 0 0.25 0.25 {}
-T {CW2 OUT: Cf's bottom plate (4.4 fF) and 25 um of route} 0 1480 0 0 0.25 0.25 {}

@@ -130,39 +130,7 @@ it conducts above about 1.5 V and pulls N1 up until M6 wins over M7. At SENSE = 
 at most 4.4 nA in settle_fd at ff_cold (slow mode, 0.07% of the half tail); 112 nA peaks at ff_hot slow} 1300 890 0 0 0.25 0.25 {}
 T {W=4u, not 1u: in a VDD sweep at ss_cold fast the high state disappears above 2.62 V (2.72 V with 1u);
 starts from both rails take under 2 us at every corner} 1300 1010 0 0 0.25 0.25 {}
-T {WIRE LOADS} 300 1100 0 0 0.3 0.3 {}
+T {LAYOUT} 300 1100 0 0 0.3 0.3 {}
 L 3 300 1120 2700 1120 {}
-C {capa.sym} 400 1200 0 0 {name=CW1 m=1 value=80f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 1170 0 1 {name=l61 lab=TAIL}
-C {lab_pin.sym} 400 1230 0 1 {name=l62 lab=VSS}
-C {capa.sym} 560 1200 0 0 {name=CW2 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 560 1170 0 1 {name=l63 lab=N1P}
-C {lab_pin.sym} 560 1230 0 1 {name=l64 lab=VSS}
-C {capa.sym} 720 1200 0 0 {name=CW3 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 720 1170 0 1 {name=l65 lab=N1N}
-C {lab_pin.sym} 720 1230 0 1 {name=l66 lab=VSS}
-C {capa.sym} 880 1200 0 0 {name=CW4 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 880 1170 0 1 {name=l67 lab=OUTP}
-C {lab_pin.sym} 880 1230 0 1 {name=l68 lab=VSS}
-C {capa.sym} 1040 1200 0 0 {name=CW5 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1040 1170 0 1 {name=l69 lab=OUTN}
-C {lab_pin.sym} 1040 1230 0 1 {name=l70 lab=VSS}
-C {capa.sym} 1200 1200 0 0 {name=CW6 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 1170 0 1 {name=l71 lab=INP}
-C {lab_pin.sym} 1200 1230 0 1 {name=l72 lab=VSS}
-C {capa.sym} 1360 1200 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1360 1170 0 1 {name=l73 lab=INN}
-C {lab_pin.sym} 1360 1230 0 1 {name=l74 lab=VSS}
-C {capa.sym} 1520 1200 0 0 {name=CW8 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1520 1170 0 1 {name=l75 lab=VFIX}
-C {lab_pin.sym} 1520 1230 0 1 {name=l76 lab=VSS}
-C {capa.sym} 1680 1200 0 0 {name=CW9 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1680 1170 0 1 {name=l77 lab=VCMC}
-C {lab_pin.sym} 1680 1230 0 1 {name=l78 lab=VSS}
-C {capa.sym} 1840 1200 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1840 1170 0 1 {name=l79 lab=SENSE}
-C {lab_pin.sym} 1840 1230 0 1 {name=l80 lab=VSS}
-T {Estimates, this cell stays schematic: route 0.15 fF/um of Metal1 or Metal2
-CW1 TAIL: the pair's n-well (68 fF in aalca_ota's extraction) and 80 um of route
-CW2-CW5 N1 and OUT: 100 um each, pair drains to loads and M6 gates, M6 and M7 drains
-CW6-CW10: 30 to 70 um each} 1700 1150 0 0 0.25 0.25 {}
+T {Drawn in layout/aalca_fd_ota.tcl: its C-only extraction with the NWell junctions replaces
+the wire-load estimates that this sheet carried while the cell was schematic only} 400 1150 0 0 0.25 0.25 {}

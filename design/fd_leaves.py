@@ -116,17 +116,11 @@ def ota(path):
     s.text(x, 1010, "W=4u, not 1u: in a VDD sweep at ss_cold fast the high state disappears above 2.62 V (2.72 V with 1u);\n"
            "starts from both rails take under 2 us at every corner")
 
-    # wire loads
-    s.text(300, 1100, "WIRE LOADS", 0.3)
+    # layout
+    s.text(300, 1100, "LAYOUT", 0.3)
     s.rule(300, 1120)
-    loads = [("CW1", "TAIL", "80f"), ("CW2", "N1P", "15f"), ("CW3", "N1N", "15f"), ("CW4", "OUTP", "15f"), ("CW5", "OUTN", "15f"),
-             ("CW6", "INP", "10f"), ("CW7", "INN", "10f"), ("CW8", "VFIX", "5f"), ("CW9", "VCMC", "10f"), ("CW10", "SENSE", "5f")]
-    for k, (name, net, value) in enumerate(loads):
-        s.two("capa.sym", 400 + 160 * k, 1200, f'name={name} m=1 value={value} footprint=1206 device="wire load"', net, "VSS")
-    s.text(x + 400, 1150, "Estimates, this cell stays schematic: route 0.15 fF/um of Metal1 or Metal2\n"
-           "CW1 TAIL: the pair's n-well (68 fF in aalca_ota's extraction) and 80 um of route\n"
-           "CW2-CW5 N1 and OUT: 100 um each, pair drains to loads and M6 gates, M6 and M7 drains\n"
-           "CW6-CW10: 30 to 70 um each")
+    s.text(400, 1150, "Drawn in layout/aalca_fd_ota.tcl: its C-only extraction with the NWell junctions replaces\n"
+           "the wire-load estimates that this sheet carried while the cell was schematic only")
     s.write(path)
 
 
@@ -172,15 +166,8 @@ def cmfb(path):
            "VCMC pole gm/C = 30 uS / 71 fF = 67 MHz fast, 31 MHz slow at tt; at least 6x the CM crossover at every corner")
     s.text(x, 230, "MDR: MDC's twin in the VCM branch, so that MEP and MEN see equal VDS")
 
-    s.text(300, 480, "WIRE LOADS", 0.3)
-    s.rule(300, 500)
-    loads = [("CW1", "SENSE", "10f"), ("CW2", "ETAIL", "30f"), ("CW3", "VCMC", "5f")]
-    for k, (name, net, value) in enumerate(loads):
-        s.two("capa.sym", 400 + 160 * k, 580, f'name={name} m=1 value={value} footprint=1206 device="wire load"', net, "VSS")
-    s.text(x, 530, "Estimates, this cell stays schematic: route 0.15 fF/um of Metal1 or Metal2\n"
-           "CW1 SENSE: 60 um between the resistors, the capacitors and the pair\n"
-           "CW2 ETAIL: the pair's n-well (about 120 um2 and 46 um of edge, 25 fF) and 30 um of route\n"
-           "CW3 VCMC: 30 um from MEP to MDC")
+    s.text(300, 480, "WIRING: the drawn cell's C-only extraction replaces the wire-load estimates; "
+           "layout/well_junction.py adds the ETAIL well's junction", 0.3)
     s.write(path)
 
 

@@ -51,7 +51,7 @@ def test_a_good_run_renders(tmp_path):
     assert "| comp_rz |" in text and "| at least 0.8, at most 1.25 | 1.2452 |" in text
     assert "| settle_err_pct | % | 0.7788 | 0.8841 | 0.6612 | 0.6583 | 0.8106 |" in text
     assert "| slew_fall_v_us | V/us | 94.39 |" in text
-    assert "- aalca_fd:spec:model_settle: not built yet" in text
+    assert "- aalca:faults:tail_quarter: unmet, a listed miss" in text
     assert "the five corners of the following table" in text
     assert "![settling at tt, fast mode](plot_settling.png)" in text
 

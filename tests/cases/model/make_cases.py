@@ -2,9 +2,10 @@
 # ---------------------------------------------------------------------------
 # make_cases.py: writes the model tests' parameter set from a run
 # ---------------------------------------------------------------------------
-# Run from the project's root after `make model-check CORNER=tt`:
-#   python3 tests/cases/model/make_cases.py build/signoff/aalca.sim.model/spec/model/tt_fast_1.0
-# It copies the fitted parameters and the transistors' figures of that model bench run into tt_fast.json.
+# Run from the project's root after `make model-check CORNER=tt` (VARIANT=fd for the differential model):
+#   python3 tests/cases/model/make_cases.py RUN_FOLDER [NAME.json]
+# with RUN_FOLDER the model bench's run folder at tt in fast mode (build/runs/model-check-*/spec/...). It
+# copies the fitted parameters and the transistors' figures of that run into tt_fast.json, or NAME.json.
 
 import json
 import re
@@ -13,14 +14,15 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-DEFPARAM = re.compile(r"^\s*defparam aalca_tb\.dut\.(\w+)\s*=\s*(\S+);$")
+DEFPARAM = re.compile(r"^\s*defparam aalca(?:_fd)?_tb\.dut\.(\w+)\s*=\s*(\S+);$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def main(argv):
-    if len(argv) != 1:
-        sys.exit("usage: make_cases.py RUN_FOLDER")
+    if len(argv) not in (1, 2):
+        sys.exit("usage: make_cases.py RUN_FOLDER [NAME.json]")
     folder = Path(argv[0])
+    out = HERE / (argv[1] if len(argv) == 2 else "tt_fast.json")
     params = {}
     for line in (folder / "model_settle_params.sv").read_text().splitlines():
         if match := DEFPARAM.match(line):
@@ -42,8 +44,8 @@ def main(argv):
         "vn_xtor_uv": figures["vn_xtor_uv"],
         "t_model_ns": figures["t_model_ns"],
     }
-    (HERE / "tt_fast.json").write_text(json.dumps(case, indent=1) + "\n")
-    print(f"wrote {HERE / 'tt_fast.json'}")
+    out.write_text(json.dumps(case, indent=1) + "\n")
+    print(f"wrote {out}")
 
 
 if __name__ == "__main__":

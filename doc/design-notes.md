@@ -487,3 +487,35 @@ aalca_bias and aalca_comp extracted), unless a note names a hand run.
 - Fix: none to the design; the margin rows hold at every corner (62.3 deg worst). Both cases stay in the
   tests as listed misses (signoff/pending), and the measurement itself is shown on a differential
   macromodel of known DM and CM margins, and by a fixed VCMC, which opens the loop and fails the in-phase run.
+
+## Step 7: the differential leaves and aalca_fb drawn
+
+### The drawn core's gain bench latched (bench/fd_ota_gain.sp)
+- Failed: the first run of the drawn core's own gain row read -209 dB at every corner, both outputs at VDD
+  (`signoff run signoff/aalca_fd_ota.toml`).
+- Cause: with SENSE held at 1.0 V by the bench the clamp cannot act, so the state with both outputs and
+  inputs at VDD, the pair cut off and N1 at 0 is a valid operating point; nodesets moved it at tt only.
+- Fix: SENSE is the outputs' mean through two 500 kOhm bench resistors, as aalca_cmfb's sense resistors
+  make it, and the output common mode is held by a servo on VCMC that acts at DC only (1 TH and 1 F, as the
+  bench's followers). A VCMC source set by a DC sweep could not replace it: the common mode moves volts per
+  millivolt of VCMC, and the swept solution did not repeat at the operating point (1.46 V instead of 1.0 V
+  at tt, hand run). The row reads 73.5 dB at worst (ff_hot, slow mode).
+
+### A via stack left metal2 under its minimum area (layout/aalca_fd_ota.tcl)
+- Failed: one M2.d error, 0.13 um2 of metal2 where a 0.26 um VSS track of the load row met the ring.
+- Cause: the load row needs 0.26 um tracks, since three of them land on each 1.4 um finger, and the via
+  stack onto the ring kept the track's width.
+- Fix: the metal2 there is 0.25 um wider on each side.
+
+### N1P and N1N carried unequal wiring (layout/aalca_fd_ota.tcl)
+- Failed: the first extraction gave N1P 48.7 fF and N1N 44.4 fF.
+- Cause: supply and bias tracks ran from a spine on one side only, so N1P ran beside VSS for longer.
+- Fix: those tracks cross both halves' columns; N1P and N1N now carry 49.5 and 48.5 fF.
+
+### rhigh read back as rppd (layout/extblock.py)
+- Failed: LVS of aalca_cmfb found rppd where the schematic has rhigh, and the sense-wiring fault was
+  "caught" only through that misreading.
+- Cause: Magic writes rhigh without nSD (7/0) and without EXTBlock (111/0); without nSD the implant reads as
+  rppd's.
+- Fix: layout/extblock.py draws nSD equal to the pSD over each rhigh and EXTBlock around each body, as the
+  kit's own rhigh cell does. The resistor array has a p+ ring of its own 1 um out, so that pSD holds no tap.

@@ -53,7 +53,7 @@ LDCN5 oan5  xa5.inp 1t
 CAC5  xa5.inn drv5 1
 VDRV5 drv5  0 dc 0 ac 1
 .nodeset v(xa5.inn)=1 v(xa5.inp)=1 v(oap5)=1 v(oan5)=1 v(voutp5)=1 v(voutn5)=1 v(xa5.n1p)=0.72 v(xa5.n1n)=0.72 v(xa5.vcmc)=1.1
-.nodeset v(xa5.vpb)=1.95 v(xa5.xota.tail)=2.0 v(xa5.xota.vfix)=1.3 v(xa5.xcmfb.etail)=2.1
+.nodeset v(xa5.vpb)={vdd-1.35} v(xa5.xota.tail)={vdd-1.3} v(xa5.xota.vfix)=1.3 v(xa5.xcmfb.etail)={vdd-1.2}
 .nodeset v(xa5.xfbp.vq)=2.4 v(xa5.xfbp.vd2)=1.6 v(xa5.xfbp.vd3)=0.8 v(xa5.xfbn.vq)=2.4 v(xa5.xfbn.vd2)=1.6 v(xa5.xfbn.vd3)=0.8
 
 * the feedback networks' quiet rails, for ngspice's operating point (see settle_fd)

@@ -32,7 +32,7 @@ CLN outn vss 1.4p
 
 * ngspice's stepping needs a start here (see olgain_fd)
 .nodeset v(outp)=1 v(outn)=1 v(inp)=1 v(inn)=1 v(n1p)=0.72 v(n1n)=0.72 v(vcmc)=1.1 v(sense)=1
-.nodeset v(vpb)=1.95 v(xo.tail)=2.0 v(xo.vfix)=1.3 v(xf.etail)=2.1
+.nodeset v(vpb)={vdd-1.35} v(xo.tail)={vdd-1.3} v(xo.vfix)=1.3 v(xf.etail)={vdd-1.2}
 
 .control
 op

@@ -4,6 +4,8 @@
 * ---------------------------------------------------------------------------
 .include design/aalca.spice
 .param fast=1
+* output load, swept by make loads
+.param cload=1p
 
 * supplies
 VDD vdd 0 {vdd}
@@ -21,7 +23,7 @@ RSFA vsrca vina 5k
 XA vdd vss vina vrefa oaa vouta vss mode aalca_amp
 * 100 GOhm across Cf sets the DC point of the open reset switch
 RDCA xa.inn vouta 100g
-CLA vouta vss 1p
+CLA vouta vss {cload}
 * Tian's probe goes between OA and VOUT: at the op-amp's own output it would open the Miller loop too.
 VPA oaa vouta dc 0 ac 1
 IPA vss vouta dc 0 ac 0
@@ -33,7 +35,7 @@ CREFR vrefr 0 5p
 VSRCR vsrcr 0 2.0
 RSFR vsrcr vinr 5k
 XR vdd vss vinr vrefr oar voutr vdd mode aalca_amp
-CLR voutr vss 1p
+CLR voutr vss {cload}
 VPR oar voutr dc 0 ac 1
 IPR vss voutr dc 0 ac 0
 

@@ -15,14 +15,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-MAIN      = "aalca"
-SCHEMATIC = "aalca_schematic"
-DRAWN     = ["aalca_ota", "aalca_comp", "aalca_bias"]
-LEAVES    = ["aalca_bias", "aalca_ota", "aalca_comp", "aalca_fb"]
+MAIN         = "aalca"
+MAIN_FD      = "aalca_fd"
+SCHEMATIC    = "aalca_schematic"
+SCHEMATIC_FD = "aalca_fd_schematic"
+DRAWN        = ["aalca_ota", "aalca_comp", "aalca_bias", "aalca_fb", "aalca_fd_ota", "aalca_cmfb"]
+LEAVES       = ["aalca_bias", "aalca_ota", "aalca_comp", "aalca_fb"]
+LEAVES_FD    = ["aalca_fd_ota", "aalca_cmfb"]
 
 PLOTS      = {"settling": "plot_settling.png", "loopgain": "plot_loopgain.png", "noise": "plot_noise.png"}
 LAYOUTS    = {cell: f"layout_{cell}.png" for cell in DRAWN}
-SCHEMATICS = {cell: f"schematic_{cell}.png" for cell in LEAVES}
+SCHEMATICS = {cell: f"schematic_{cell}.png" for cell in LEAVES + LEAVES_FD}
 
 COUNTS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -187,7 +190,7 @@ def split_where(place):
 
 
 def source_of(config, row, netlist):
-    if row["figure"].startswith("model."):
+    if row["figure"].split(".")[0] in ("model", "model_fd"):
         return "model"
     schematic = [cell for cell in config["cells"] if cell not in config["drawn"]]
     if not config["drawn"]:
@@ -287,24 +290,45 @@ class Pictures:
         return [line for cell, name in names.items() for line in (self.link(name, f"{cell} {what}"), "")]
 
 
-def readme_parts(path):
-    """The README's block diagram and its list of blocks."""
+def readme_parts(path, number=0, count=len(LEAVES)):
+    """The README's number-th block diagram and the list of blocks after it."""
     lines = read_text(path).splitlines()
     fences = [index for index, line in enumerate(lines) if line.startswith("```")]
-    if len(fences) < 2:
-        raise DatasheetError(f"{path} has no block diagram")
-    diagram = lines[fences[0] : fences[1] + 1]
+    if len(fences) < 2 * number + 2:
+        raise DatasheetError(f"{path} has no block diagram number {number + 1}")
+    start, stop = fences[2 * number], fences[2 * number + 1]
+    diagram = lines[start : stop + 1]
     blocks, inside = [], False
-    for line in lines[fences[1] + 1 :]:
-        if line.startswith("- **aalca_"):
+    for line in lines[stop + 1 :]:
+        if line.startswith("- "):
             inside = True
         elif inside and not line.startswith("  "):
             break
         if inside:
             blocks.append(line)
-    if len(blocks) < len(LEAVES):
-        raise DatasheetError(f"{path} has no list of the four blocks after its diagram")
+    if sum(line.startswith("- **aalca_") for line in blocks) < count:
+        raise DatasheetError(f"{path} has no list of {count} blocks after its diagram number {number + 1}")
     return diagram, blocks
+
+
+def gate_area(netlist, net):
+    """Gate area that a net drives in one leaf's netlist, um2: the sum of W L of the MOS gates on it."""
+    area = 0.0
+    for line in read_text(netlist).splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("XM") or "mos" not in fields[5]:
+            continue
+        if fields[2] != net:
+            continue
+        sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        try:
+            width, length = (float(sizes[key].rstrip("u")) for key in ("w", "l"))
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{netlist}: {fields[0]} has no w and l in um") from None
+        area += width * length
+    if area == 0.0:
+        raise DatasheetError(f"{netlist}: no MOS gate on {net}")
+    return area
 
 
 def read_pending(path):
@@ -337,14 +361,15 @@ def row_table(rows):
     for row in rows:
         where = f"{row['corner']}, {row['note']}" if row["note"] else row["corner"]
         worst = row["worst"] or "none"
-        status = row["status"] + (" (on the open list, section 10)" if row["pending"] else "")
+        status = row["status"] + (" (on the open list, section 13)" if row["pending"] else "")
         out.append(f"| {row['name']} | {short_about(row['about'])} | {row['limit_text']} | {worst} | {where} | "
                    f"{row['mode']} | {row['source']} | {row['run']} | {status} |")
     return out
 
 
 def section_description(readme, pictures):
-    diagram, blocks = readme_parts(readme)
+    diagram, blocks = readme_parts(readme, 0, len(LEAVES))
+    diagram_fd, blocks_fd = readme_parts(readme, 1, len(LEAVES_FD))
     out = [
         "## 1. Description",
         "",
@@ -352,13 +377,15 @@ def section_description(readme, pictures):
         "switched-capacitor stage with a gain of -Cin/Cf = -4 around a two-stage Miller op-amp, built from sg13_hv "
         "devices on a 3.3 V supply. In fast mode (MODE high) it settles a 1 V output step to 0.1% within 400 ns "
         "into a 1 pF column-ADC sampling capacitor. In slow mode (MODE low) every op-amp current drops to a "
-        "quarter for low-frame-rate capture.",
+        "quarter for low-frame-rate capture. It comes in two versions with the same gain, speed, current and "
+        "corners: aalca, single-ended, and aalca_fd, fully differential with common-mode feedback, for "
+        "differential column ADCs.",
         "",
         "A conversion begins with RST high. The reset switch across Cf is then closed and holds VOUT at VREF plus "
         "the op-amp's offset. RST falls, the pixel column steps VIN down by up to 0.25 V, and VOUT rises by four "
         "times that step, from the 1.0 V reset level towards 2.0 V.",
         "",
-        "The amplifier is built from four blocks, each an xschem schematic, joined as the diagram shows.",
+        "aalca is built from four blocks, each an xschem schematic, joined as the diagram shows.",
         "",
         *diagram,
         "",
@@ -366,17 +393,31 @@ def section_description(readme, pictures):
         "",
         *blocks,
         "",
-        "The schematics of the four blocks are pictured below.",
+        "In aalca_fd the pixel column drives VINP and the column's reference VINN, each through its own Cin, and "
+        "a reset switch closes across each Cf. VINP's 0.25 V step gives a 1 V differential step at VOUTP - VOUTN, "
+        "each output moving 0.5 V about VCM, where the common-mode feedback holds their mean. Two blocks join "
+        "the shared ones, as the diagram shows.",
+        "",
+        *diagram_fd,
+        "",
+        "The blocks of aalca_fd are the following.",
+        "",
+        *blocks_fd,
+        "",
+        "The schematics of the six blocks are pictured below.",
         "",
     ]
     return out + pictures.gallery(SCHEMATICS, "schematic")
 
 
-def section_pins():
+def section_pins(netlists):
+    rst = gate_area(Path(netlists) / "aalca_fb.spice", "RST")
+    mode = gate_area(Path(netlists) / "aalca_bias.spice", "MODE")
     return [
         "## 2. Pins",
         "",
-        "The product cell aalca has seven pins. RST and MODE take 0 V and VDD CMOS levels.",
+        "The product cell aalca has seven pins. RST and MODE take 0 V and VDD CMOS levels; the gate area that "
+        "each drives is given for the chip's antenna check.",
         "",
         "| pin | direction | description | levels |",
         "|---|---|---|---|",
@@ -388,9 +429,25 @@ def section_pins():
         "1.0 V from a source of at most 500 Ohm, 5 pF to VSS at the pin |",
         "| VOUT | output | amplifier output, to the column ADC's sampling capacitor | 1.0 V at reset, up to 2.0 V; "
         "1 pF load |",
-        "| RST | input | reset: high closes the reset switch across Cf | 0 V low, VDD high |",
-        "| MODE | input | high selects fast mode, low slow mode; changed only while RST is high (section 6) | "
+        f"| RST | input | reset: high closes the reset switch across Cf; drives {rst:.2f} um2 of gate | "
         "0 V low, VDD high |",
+        f"| MODE | input | high selects fast mode, low slow mode; changed only while RST is high (section 8); "
+        f"drives {mode:.2f} um2 of gate | 0 V low, VDD high |",
+        "",
+        "The product cell aalca_fd has nine pins, in the following table. VDD, VSS and MODE are as in aalca.",
+        "",
+        "| pin | direction | description | levels |",
+        "|---|---|---|---|",
+        "| VINP | input | pixel column, through the pixel source follower's impedance | 2.0 V at reset, stepping "
+        "down by up to 0.25 V |",
+        "| VINN | input | the column's reference, through the same impedance | held, 2.0 V in every testbench |",
+        "| VCM | input | reset level and the common-mode feedback's reference | 1.0 V from a source of at most "
+        "500 Ohm, 5 pF to VSS at the pin |",
+        "| VOUTP, VOUTN | output | differential output, to the column ADC | each 1.0 V at reset and 0.5 to 1.5 V; "
+        "1 pF a side |",
+        f"| RST | input | reset: high closes both reset switches; drives {2 * rst:.2f} um2 of gate | 0 V low, "
+        "VDD high |",
+        f"| MODE | input | as in aalca; drives {mode:.2f} um2 of gate | 0 V low, VDD high |",
         "",
     ]
 
@@ -399,15 +456,15 @@ def section_conditions(config):
     out = [
         "## 3. Operating conditions",
         "",
-        "AALCA is rated for a supply of 3.0 to 3.6 V and a temperature of -20 to 85 C. VREF must be held at "
-        "1.0 V by a source of at most 500 Ohm with 5 pF of decoupling to VSS at the pin. Every testbench drives "
-        "it that way. The reference is common to the columns of a chip, so its own noise is left out of the noise "
-        "figures. VOUT drives a 1 pF sampling capacitor, and VIN comes through a 5 kOhm source impedance with "
-        "10 ns edges.",
+        "AALCA is rated for a supply of 3.0 to 3.6 V and a temperature of -20 to 85 C. VREF (aalca) and VCM "
+        "(aalca_fd) must be held at 1.0 V by a source of at most 500 Ohm with 5 pF of decoupling to VSS at the "
+        "pin. Every testbench drives them that way. The reference is common to the columns of a chip, so its own "
+        "noise is left out of the noise figures. Each output drives a 1 pF sampling capacitor, and each input "
+        "comes through a 5 kOhm source impedance with 10 ns edges.",
         "",
         f"Every figure is judged at the {COUNTS.get(len(config['corners']), len(config['corners']))} corners of the "
-        "following table. The slow corners carry the kit's worst-case rppd and cap_cmim corners (wcs) and the fast "
-        "corners the best-case ones (bcs).",
+        "following table, the same for both versions. The slow corners carry the kit's worst-case rppd and "
+        "cap_cmim corners (wcs) and the fast corners the best-case ones (bcs).",
         "",
         "| corner | process | supply | temperature | rppd and cap_cmim |",
         "|---|---|---|---|---|",
@@ -437,10 +494,10 @@ def goal_rows(main):
     for goal in main.config["goals"]:
         name = goal["figure"]
         if name not in main.report["figures"]:
-            raise DatasheetError(f"{MAIN}: report.json has no figure {name}")
+            raise DatasheetError(f"{main.name}: report.json has no figure {name}")
         value = main.report["figures"][name]
         if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise DatasheetError(f"{MAIN}: the figure {name} is {value!r}")
+            raise DatasheetError(f"{main.name}: the figure {name} is {value!r}")
         refs = [main.row(ref) for ref in re.findall(r"spec\.(\w+)", goal.get("value", ""))]
         corners = {(ref["corner"], ref["mode"]) for ref in refs}
         corner, mode = corners.pop() if len(corners) == 1 else ("", "")
@@ -449,42 +506,56 @@ def goal_rows(main):
         formula = goal.get("value", name).replace("spec.", "")
         rows.append({"name": name, "about": f"goal: {formula}", "limit_text":
                      f"{bound} {unit_of(name)}", "worst": f"{value:.5g} {unit_of(name)}", "corner": corner,
-                     "mode": mode, "note": "", "source": refs[0]["source"] if refs else "", "run": MAIN,
+                     "mode": mode, "note": "", "source": refs[0]["source"] if refs else "", "run": main.name,
                      "status": {"pass": "met", "fail": "missed"}.get(status, status or "not judged"),
                      "pending": ""})
     return rows
 
 
-def section_rows(main, schematic, pictures):
+def simulated(main):
+    """A sentence on what the run simulates: drawn leaves from their extraction, the others' schematics."""
+    drawn = [cell for cell in main.config["cells"] if cell in main.config["drawn"]]
+    schematic = [cell for cell in main.config["cells"] if cell not in main.config["drawn"]]
+    text = (f"The run {main.name} simulates its drawn leaves ({', '.join(drawn)}) from the C-only extraction of "
+            "their layouts, with the NWell junctions that Magic leaves out added, and estimates the routes "
+            "between the leaves.")
+    if schematic:
+        text += (f" {', '.join(schematic)} stays schematic with its wire-load estimates; the sign-off labels a "
+                 "row \"met on the schematic\" whenever one simulated leaf is still schematic.")
+    return text
+
+
+def section_rows(number, title, main, schematic, pictures=None):
     binding = [row for row in main.rows if row["locked"] and not row.get("stretch")]
     dc_gain = [index for index, row in enumerate(binding) if row["name"] == "dc_gain"]
     place = dc_gain[0] + 1 if dc_gain else len(binding)
-    binding[place:place] = [row for row in schematic.rows if not row.get("stretch")]
-    own = [row for row in main.rows if not row["locked"] and not row.get("stretch")] + goal_rows(main)
-    drawn = ", ".join(main.config["drawn"])
-    schematic_leaves = [cell for cell in main.config["cells"] if cell not in main.config["drawn"]]
+    binding[place:place] = [row for row in schematic.rows if row["name"] == "dc_gain_schematic"]
+    own = ([row for row in main.rows if not row["locked"] and not row.get("stretch")]
+           + [row for row in schematic.rows if row["name"] != "dc_gain_schematic" and not row.get("stretch")]
+           + goal_rows(main))
 
     out = [
-        "## 4. Binding rows",
+        f"## {number}. {title}",
         "",
         *section_runs([main, schematic], "Each figure below names the sign-off run that made it by its "
                       "configuration."),
-        f"The three drawn leaves ({drawn}) are simulated from the C-only extraction of their layouts, with the "
-        f"NWell junctions that Magic leaves out added. {', '.join(schematic_leaves)} stays schematic, with its "
-        "wire-load estimates, and the routes between the leaves are estimates. The sign-off labels a row "
-        "\"met on the schematic\" whenever one simulated leaf is still schematic, so those rows read that way "
-        f"although only {', '.join(schematic_leaves)} is. The source column names what was simulated. The "
-        "specification holds the open-loop gain on the schematic, so dc_gain is given from both runs.",
+        simulated(main) + " The source column names what was simulated. The specification holds the open-loop "
+        f"gain on the schematic, so dc_gain is given from both runs, the second ({schematic.name}) simulating "
+        "every leaf from its schematic.",
         "",
         "The specification's binding rows are given in the following table, each with its worst value over the "
         "corners and modes that the row names.",
         "",
         *row_table(binding),
         "",
-        "The project holds these rows and a goal of its own as well, in the same form.",
+        "The project holds these rows and goals of its own as well, in the same form.",
         "",
         *row_table(own),
         "",
+    ]
+    if pictures is None:
+        return out
+    return out + [
         "The settling of one output step at the typical corner in fast mode is plotted below, with the error "
         "against each edge's final value under it. The 0.1% band is 1 mV. The plot comes from `make plots`, "
         "which runs the settle bench at tt in fast mode.",
@@ -498,23 +569,22 @@ def section_rows(main, schematic, pictures):
         pictures.link(PLOTS["loopgain"], "loop gain at tt, fast mode"),
         "",
     ]
-    return out
 
 
-def section_stretch(main):
-    stretch = [row for row in main.rows if row.get("stretch")]
+def section_stretch(number, mains):
+    stretch = [row for main in mains for row in main.rows if row.get("stretch")]
     return [
-        "## 5. Stretch rows",
+        f"## {number}. Stretch rows",
         "",
-        "The stretch rows are printed and gate nothing. The specification's two and the project's own are "
-        "given in the following table.",
+        "The stretch rows are printed and gate nothing. The specification's and the project's own, for both "
+        "versions, are given in the following table.",
         "",
         *row_table(stretch),
         "",
     ]
 
 
-def section_mode(main):
+def section_mode(number, main):
     found = main.per_corner("mode_change_reset")
     corners = sorted({corner for corner, _ in found}, key=lambda name: [c["name"] for c in
                                                                          main.config["corners"]].index(name))
@@ -522,7 +592,7 @@ def section_mode(main):
     for corner in corners:
         for mode, fast in (("fast", 1), ("slow", 0)):
             if (corner, mode) not in found:
-                raise DatasheetError(f"{MAIN}: mode_change_reset has no value at {corner} into {mode} mode")
+                raise DatasheetError(f"{main.name}: mode_change_reset has no value at {corner} into {mode} mode")
             log = main.folder / "spec" / "mode" / f"{corner}_fast_{fast}" / "post.log"
             read = read_figures(log)
             for name in ("t_mode_us", "dv_mode_mv"):
@@ -533,7 +603,7 @@ def section_mode(main):
             figures[(corner, mode)] = read
     row = main.row("mode_change_reset")
     out = [
-        "## 6. Mode change and reset timing",
+        f"## {number}. Mode change and reset timing",
         "",
         "MODE must change only while RST is high. A change made while RST is low shifts the held output until the "
         "next reset (\"AALCA design review\", finding DR7). After a change made during reset, the reset must "
@@ -541,11 +611,12 @@ def section_mode(main):
         "bench changes MODE from 50 ns to 2 us before RST falls and finds the least time from the change to the "
         "end of the reset after which the held levels, before and after a conversion, lie within 1 mV of those "
         "of an amplifier kept in the new mode. The stretch row mode_change_reset holds that time to "
-        f"{row['limit_text']}, the reset that a fast-mode conversion gives.",
+        f"{row['limit_text']}, the reset that a fast-mode conversion gives. The bias is shared by both versions; "
+        "the bench runs on aalca.",
         "",
         "The mode bench's figures are given per corner in the following table, from the run "
-        f"{MAIN} on the {source_of(main.config, row, row['entries'][0]['netlist'])}. The shift, signed, is that "
-        "of a change made 150 ns after RST falls, read once the next conversion has settled, which the rule "
+        f"{main.name} on the {source_of(main.config, row, row['entries'][0]['netlist'])}. The shift, signed, is "
+        "that of a change made 150 ns after RST falls, read once the next conversion has settled, which the rule "
         "above avoids.",
         "",
         "| corner | reset needed, into fast mode | reset needed, into slow mode | shift with RST low, into fast "
@@ -559,33 +630,64 @@ def section_mode(main):
     return out + [""]
 
 
-def section_noise(main, pictures):
-    fast, slow = main.per_corner("noise_fast"), main.per_corner("noise_slow")
-    corners = [corner["name"] for corner in main.config["corners"]]
+def section_hold(number, main):
+    droop = main.per_corner("hold_droop")
+    pedestal = main.row("reset_pedestal")
+    corners = [corner["name"] for corner in main.config["corners"] if (corner["name"], "slow") in droop]
     out = [
-        "## 7. Noise",
+        f"## {number}. Reset and hold",
         "",
-        "The noise figures are estimates. ngspice has no periodic noise analysis, so they come from .noise in "
-        "the amplify phase with the reset switch open and a 100 GOhm bench resistor across Cf, and they omit the "
-        "reset switch's kT/C noise. The input-referred density is integrated over 1 kHz to 10 MHz in fast mode "
-        "(noise_fast) and over 1 kHz to 2.5 MHz in slow mode (noise_slow). The reference's own noise is common to "
-        "every column and is left out.",
+        "As RST falls the reset switch leaves a pedestal on the output, the row reset_pedestal "
+        f"({pedestal['limit_text']}, section 4; {pedestal['worst']} at worst). In hold the switch's leakage moves "
+        "the held output: the hold bench holds the output 1 ms after the rising step in slow mode, and the "
+        "project's row hold_droop keeps that drift within the 0.1% band of the step, 1 mV/ms. The same bench "
+        "then steps the supply by 0.1 V in hold and gives the held output's shift per volt, as information. "
+        "Both versions share the reset switch; the bench runs on aalca.",
         "",
-        f"The integrated noise is given per corner in the following table (run {MAIN}). The limits are "
-        f"{main.row('noise_fast')['limit_text']} in fast mode and {main.row('noise_slow')['limit_text']} in slow "
-        "mode, the second a stretch row.",
+        f"The hold bench's figures are given per corner in the following table (run {main.name}).",
         "",
-        "| corner | fast mode, 1 kHz to 10 MHz | slow mode, 1 kHz to 2.5 MHz |",
+        "| corner | droop | shift per volt of supply step |",
         "|---|---|---|",
     ]
-    both = [corner for corner in corners if (corner, "fast") in fast and (corner, "slow") in slow]
-    if not both:
-        raise DatasheetError(f"{MAIN}: no corner has both noise_fast and noise_slow")
-    for corner in both:
-        out.append(f"| {corner} | {fast[(corner, 'fast')]:.1f} uV | {slow[(corner, 'slow')]:.1f} uV |")
+    for corner in corners:
+        log = main.folder / "spec" / "hold" / f"{corner}_fast_0" / "run.log"
+        read = read_figures(log)
+        if "hold_supply_mv_v" not in read:
+            raise DatasheetError(f"{log} holds no hold_supply_mv_v")
+        out.append(f"| {corner} | {droop[(corner, 'slow')]:.3f} mV/ms | {read['hold_supply_mv_v']:.2f} mV/V |")
+    return out + [""]
+
+
+def section_noise(number, mains, pictures):
+    corners = [corner["name"] for corner in mains[0].config["corners"]]
+    out = [
+        f"## {number}. Noise",
+        "",
+        "The noise figures are estimates. ngspice has no periodic noise analysis, so they come from .noise in "
+        "the amplify phase with the reset switches open and a 100 GOhm bench resistor across each Cf, and they "
+        "omit the reset switch's kT/C noise. The input-referred density, at VIN (aalca) or VINP (aalca_fd), is "
+        "integrated over 1 kHz to 10 MHz in fast mode (noise_fast) and over 1 kHz to 2.5 MHz in slow mode "
+        "(noise_slow). The reference's own noise is common to every column and is left out.",
+        "",
+        f"The integrated noise is given per corner in the following table (runs {' and '.join(m.name for m in mains)}). "
+        f"The limits are {mains[0].row('noise_fast')['limit_text']} in fast mode and "
+        f"{mains[0].row('noise_slow')['limit_text']} in slow mode, the second a stretch row.",
+        "",
+        "| corner | " + " | ".join(f"{m.name}, fast mode | {m.name}, slow mode" for m in mains) + " |",
+        "|---|" + "---|---|" * len(mains),
+    ]
+    tables = [(main.per_corner("noise_fast"), main.per_corner("noise_slow")) for main in mains]
+    for corner in corners:
+        cells = []
+        for fast, slow in tables:
+            if (corner, "fast") not in fast or (corner, "slow") not in slow:
+                raise DatasheetError(f"no noise_fast and noise_slow at {corner}")
+            cells += [f"{fast[(corner, 'fast')]:.1f} uV", f"{slow[(corner, 'slow')]:.1f} uV"]
+        out.append(f"| {corner} | " + " | ".join(cells) + " |")
     out += [
         "",
-        "The input-referred density at tt in both modes is plotted below (`make plots`, the noise bench).",
+        "The input-referred density of aalca at tt in both modes is plotted below (`make plots`, the noise "
+        "bench).",
         "",
         pictures.link(PLOTS["noise"], "input-referred noise density at tt"),
         "",
@@ -593,14 +695,50 @@ def section_noise(main, pictures):
     return out
 
 
-def section_layout(cells, pictures):
+def record_table(path, header):
+    """The first table of a record document whose header line starts with header, with its title."""
+    lines = read_text(path).splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise DatasheetError(f"{path} has no title line")
+    start = [index for index, line in enumerate(lines) if line.startswith(header)]
+    if not start:
+        raise DatasheetError(f"{path} has no table that starts {header!r}")
+    table = []
+    for line in lines[start[0]:]:
+        if not line.startswith("|"):
+            break
+        table.append(line)
+    if len(table) < 3:
+        raise DatasheetError(f"{path}: the table that starts {header!r} has no rows")
+    return lines[0][2:].strip(), table
+
+
+def section_records(number, doc, records):
     out = [
-        "## 8. Layout",
+        f"## {number}. Column records",
         "",
-        "Three leaves are drawn in Magic with the kit's device generators: the op-amp core (aalca_ota), the "
-        "compensation (aalca_comp) and the bias (aalca_bias). Each is judged alone by a sign-off run of its own, "
-        "with the kit's DRC deck, LVS against its schematic, its C-only extraction and one row on the extracted "
-        "cell. The wiring capacitance includes the NWell junctions that Magic leaves out. aalca_fb is not drawn.",
+        "Two records are made outside the sign-off, by make targets whose results are committed with the date "
+        "and the commands of their run. The fixed-pattern record runs 200 fixed mismatch seeds at the typical "
+        "corner, where the sign-off's offset row runs 30, and gives each figure with its 95% interval. The load "
+        "record sweeps the output load at the worst corner for phase margin and gives the largest load that "
+        "holds 55 deg.",
+        "",
+    ]
+    for target, (name, header, what) in records.items():
+        title, table = record_table(Path(doc) / name, header)
+        out += [f"{what} are given in the following table, from \"{title}\" (`make {target}`).", "", *table, ""]
+    return out
+
+
+def section_layout(number, cells, pictures):
+    out = [
+        f"## {number}. Layout",
+        "",
+        "Every leaf is drawn in Magic with the kit's device generators: the op-amp cores (aalca_ota, "
+        "aalca_fd_ota), the compensation (aalca_comp), the bias (aalca_bias), the feedback network with the reset "
+        "switch (aalca_fb) and the common-mode feedback (aalca_cmfb). Each is judged alone by a sign-off run of "
+        "its own, with the kit's DRC deck, LVS against its schematic, its C-only extraction and its own rows on "
+        "the extracted cell. The wiring capacitance includes the NWell junctions that Magic leaves out.",
         "",
         *section_runs(cells, "The figures of this section come from the drawn cells' own runs."),
         "The drawn cells' figures are given in the following table.",
@@ -623,22 +761,21 @@ def section_layout(cells, pictures):
                    f"{figures[f'{run.name}.wiring_fF']:.1f} fF | {checks['drc']} | {checks['lvs']} |")
     out += [
         "",
-        "Each drawn cell's own row, on its extracted layout, is given in the following table.",
+        "Each drawn cell's own rows, on its extracted layout, are given in the following table.",
         "",
         *row_table([row for run in cells for row in run.rows]),
         "",
-        "The three layouts are pictured below.",
+        f"The {COUNTS.get(len(cells), len(cells))} layouts are pictured below.",
         "",
     ]
     return out + pictures.gallery(LAYOUTS, "layout")
 
 
-def section_model(main):
-    out = ["## 9. The model and its agreement", ""]
+def model_figures(main, bench):
     corners = [corner["name"] for corner in main.config["corners"]]
     figures = {}
     for corner in corners:
-        log = main.folder / "spec" / "model" / f"{corner}_fast_1" / "command.log"
+        log = main.folder / "spec" / bench / f"{corner}_fast_1" / "command.log"
         figures[corner] = read_figures(log)
         for name in ("t_model_ns", "t_xtor_ns", "settle_err_pct"):
             if name not in figures[corner]:
@@ -647,49 +784,68 @@ def section_model(main):
     for name in names:
         for corner in corners:
             if name not in figures[corner]:
-                raise DatasheetError(f"{MAIN}: the model bench printed {name} at some corners but not at {corner}")
+                raise DatasheetError(f"{main.name}: the {bench} bench printed {name} at some corners but not at "
+                                     f"{corner}")
+    table = ["| figure | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for name in names:
+        table.append(f"| {name} | {unit_of(name)} | " + " | ".join(f"{figures[c][name]:.4g}" for c in corners) + " |")
+    return table
+
+
+def section_model(number, main, main_fd):
     row = main.row("model_settle")
-    out += [
-        "The model, model/aalca.sv, is a timed real-number SystemVerilog module (1 ns/1 ps) with the pins VIN, "
-        "VREF, RST, MODE and VOUT, stepped at 10 ps. It holds the input pair's current I5 tanh(gm1 vd / I5) into "
-        "the Miller capacitor Cc, with the leak that sets A0, the second pole p2 and the zero z after it, the "
-        "rising slew limit I7 over Cc and the output's load, the charge on INN through Cin, Cf and Cp, the "
-        "5 kOhm source and Cw at VIN, the reset switch's Ron, the input offset Vos and a seeded white input "
-        "noise density en. VIN is the pixel column's voltage ahead of its 5 kOhm. A MODE change made with RST "
-        "low is carried out with a warning and shifts the held output by the mode bench's shift at tt "
-        "(section 6) until the next reset.",
+    return [
+        f"## {number}. The models and their agreement",
         "",
-        "The model bench fits the model at each corner from block runs on the same netlists as the rows: the "
+        "The model of aalca, model/aalca.sv, is a timed real-number SystemVerilog module (1 ns/1 ps) with the "
+        "pins VIN, VREF, RST, MODE and VOUT, stepped at 10 ps. It holds the input pair's current "
+        "I5 tanh(gm1 vd / I5) into the Miller capacitor Cc, with the leak that sets A0, the second pole p2 and "
+        "the zero z after it, the rising slew limit I7 over Cc and the output's load, the charge on INN through "
+        "Cin, Cf and Cp, the 5 kOhm source and Cw at VIN, the reset switch's Ron, the input offset Vos and a "
+        "seeded white input noise density en. VIN is the pixel column's voltage ahead of its 5 kOhm. A MODE "
+        "change made with RST low is carried out with a warning and shifts the held output by the mode bench's "
+        "shift at tt (section 8) until the next reset.",
+        "",
+        "The model of aalca_fd, model/aalca_fd.sv, has the pins VINP, VINN, VCM, RST, MODE, VOUTP and VOUTN and "
+        "holds the same equations on each half: the pair's half current moves by (I5/2) tanh(gm1 vd / I5) into "
+        "each side's Miller capacitor, so the differential slew is I5 / Cc, and a first-order common-mode loop "
+        "with the transistors' common-mode crossover fcm holds the outputs' mean at VCM.",
+        "",
+        "Each model bench fits its model at each corner from block runs on the same netlists as the rows: the "
         "op-amp's open-loop response (A0, the gain-bandwidth product with gm1 = 2 pi GBW Cc, p2 and z, in both "
         "modes), the tail and second-stage currents at its operating point, the capacitors and Ron at 1 MHz, "
-        "the offset bench's nominal sample and the noise bench's band-average density. It then runs the settle "
-        "bench's stimulus through the transistors and through the model in Icarus Verilog with the noise off, "
-        f"and compares their 0.1% settling times. The row model_settle holds the error to {row['limit_text']}, "
-        "either way. A separate seeded run with the noise on is compared with the noise bench's figure, "
-        "which the project's row model_noise holds to 20%. On the planted fault that draws the op-amp's tail "
-        "at a quarter of its width, the model's tail current and falling slew rate fall to a quarter "
-        "(\"AALCA design notes\", step 4).",
+        "the offset bench's nominal sample, the noise bench's band-average density and, for aalca_fd, the "
+        "common-mode loop's crossover from its stability bench. It then runs the settle bench's stimulus "
+        "through the transistors and through the model in Icarus Verilog with the noise off, and compares their "
+        f"0.1% settling times. The row model_settle holds the error to {row['limit_text']}, either way, for "
+        "each version. A separate seeded run with the noise on is compared with the noise bench's figure, which "
+        "the project's row model_noise holds to 20%. On the planted fault that draws aalca's tail at a quarter "
+        "of its width, the model's tail current and falling slew rate fall to a quarter (\"AALCA design "
+        "notes\", step 4).",
         "",
-        f"The model bench's figures are given per corner in the following table (run {MAIN}, fast mode).",
+        f"The model bench's figures for aalca are given per corner in the following table (run {main.name}, "
+        "fast mode).",
         "",
-        "| figure | unit | " + " | ".join(corners) + " |",
-        "|---|---|" + "---|" * len(corners),
+        *model_figures(main, "model"),
+        "",
+        f"The model bench's figures for aalca_fd are given per corner in the following table (run "
+        f"{main_fd.name}, fast mode).",
+        "",
+        *model_figures(main_fd, "model_fd"),
+        "",
     ]
-    for name in names:
-        out.append(f"| {name} | {unit_of(name)} | " + " | ".join(f"{figures[c][name]:.4g}" for c in corners) + " |")
-    return out + [""]
 
 
-def section_open(main, others, pending, pictures):
+def section_open(number, mains, others, pending):
     out = [
-        "## 10. What is not met or not built",
+        f"## {number}. What is not met or not built",
         "",
         "The open list of the project is printed below as it stands. Its rows are still run and printed by the "
         "sign-off, and no release is made while one stands.",
         "",
     ]
     out += [f"- {key}: {reason}" for key, reason in pending]
-    missed = [row for run in [main, *others] for row in run.rows
+    missed = [row for run in [*mains, *others] for row in run.rows
               if not row["status"].startswith("met") and not row["pending"]]
     out += [""]
     if missed:
@@ -703,9 +859,17 @@ def section_open(main, others, pending, pictures):
 # ---------------------------------------------------------------------------
 # The document
 # ---------------------------------------------------------------------------
-def document(runs, configs, doc, readme, pending_path, commit):
+RECORDS = {
+    "fpn": ("fpn.md", "| figure", "The fixed-pattern figures"),
+    "loads": ("loads.md", "| version", "The largest loads that hold 55 deg"),
+}
+
+
+def document(runs, configs, doc, readme, pending_path, commit, netlists):
     main = Run(MAIN, runs, configs)
+    main_fd = Run(MAIN_FD, runs, configs)
     schematic = Run(SCHEMATIC, runs, configs)
+    schematic_fd = Run(SCHEMATIC_FD, runs, configs)
     cells = [Run(cell, runs, configs) for cell in DRAWN]
     pictures = Pictures(doc)
     pending = read_pending(pending_path)
@@ -714,20 +878,23 @@ def document(runs, configs, doc, readme, pending_path, commit):
         "# AALCA datasheet",
         "",
         f"This datasheet is generated by `make datasheet` (doc/datasheet.py) at commit {commit} from the last "
-        f"sign-off run, whose main report ({MAIN}) is dated {main.date()}. Sections 4 and 8 list the runs. It is "
-        "not edited by hand.",
+        f"sign-off runs, whose main reports ({MAIN}, {MAIN_FD}) are dated {main.date()} and {main_fd.date()}. "
+        "Sections 4, 5 and 12 list the runs. It is not edited by hand.",
         "",
     ]
     out += section_description(readme, pictures)
-    out += section_pins()
+    out += section_pins(netlists)
     out += section_conditions(main.config)
-    out += section_rows(main, schematic, pictures)
-    out += section_stretch(main)
-    out += section_mode(main)
-    out += section_noise(main, pictures)
-    out += section_layout(cells, pictures)
-    out += section_model(main)
-    out += section_open(main, [schematic, *cells], pending, pictures)
+    out += section_rows(4, "Binding rows of aalca", main, schematic, pictures)
+    out += section_rows(5, "Binding rows of aalca_fd", main_fd, schematic_fd)
+    out += section_stretch(6, [main, main_fd])
+    out += section_hold(7, main)
+    out += section_mode(8, main)
+    out += section_noise(9, [main, main_fd], pictures)
+    out += section_records(10, doc, RECORDS)
+    out += section_layout(11, cells, pictures)
+    out += section_model(12, main, main_fd)
+    out += section_open(13, [main, main_fd], [schematic, schematic_fd, *cells], pending)
     return "\n".join(out)
 
 
@@ -738,10 +905,11 @@ def main(argv=None):
     parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder of the linked pictures")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    parser.add_argument("--netlists", default=str(ROOT / "build"), help="the leaves' xschem netlists")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        text = document(args.runs, args.configs, args.doc, args.readme, args.pending, git_commit())
+        text = document(args.runs, args.configs, args.doc, args.readme, args.pending, git_commit(), args.netlists)
     except DatasheetError as error:
         print(f"datasheet.py: error: {error}", file=sys.stderr)
         return 1

@@ -168,29 +168,34 @@ figures of the rows are in the README's results table, with the run that made th
      - serious
      - the design notes and README corrected; a fixed-pattern record with 200 fixed seeds and a 95%
        interval for the offset, pedestal and gain
-     - ``make fpn`` and the datasheet's fixed-pattern table
-     - open: the correction is made; the record comes with the column records of step 8
+     - ``make fpn`` and the datasheet's fixed-pattern table, "AALCA: column fixed-pattern record"
+     - built
    * - RV8
      - comp_rz reads 1.245 against its 1.25 bound at ss_cold fast, so drawing aalca_fb or adding the
        differential version's sense capacitors can flip it
      - minor
      - re-centre Mz for the load that the drawn cells give
      - comp_rz at every corner after the change
-     - open: step 7, once aalca_fb is drawn
+     - closed without a change: with every leaf drawn, aalca_fb's extraction puts 5.2 fF on OUT against the
+       8 fF estimate, so the amplify-phase load moves by about 0.2%, and comp_rz, whose bench holds its own load,
+       still reads 1.245 at ss_cold. In aalca_fd the sense capacitors raise each side's load to about
+       1.65 pF, where gm6 Rz is 3.69 against 4.1 and the zero sits 10% above p2; its DM margin holds
+       66.8 deg at worst (step 6 sign-off). Re-centring Mz for one version would move it off for the other
    * - RV9
      - the datasheet gives no load range over which the amplifier stays stable
      - minor
      - a load sweep of phase margin from 0.5 to 2 pF at the worst corner, with the largest load that holds
        55 deg
-     - the sweep's record, named in the datasheet
-     - open: step 8
+     - ``make loads`` and the datasheet's load table, "AALCA: phase margin against load"
+     - built
    * - RV10
      - two figures for the least phase margin at the crossings (59.8 and 58.73 deg); no gate area on RST
        and MODE for the chip's antenna check
      - minor
      - one figure from the run named; the gate area each pin drives in the datasheet's pin table
-     - this table and the README give the crossing figure of step 5 (58.01 deg); the pin table
-     - open: the pin table comes with the datasheet of step 8
+     - the crossings record and the README give one figure, from the run named; the datasheet's pin table
+       gives the gate area that RST and MODE drive, computed from the leaves' netlists
+     - built
 
 2. Second review, case R2-1
 ---------------------------

@@ -40,6 +40,35 @@ at the pin. Every bench drives it that way, from a 1.0 V source through 500 Ohm 
 reference is shared by the columns of a chip, so its own noise is common to every column and is left out of
 the noise figures.
 
+## The fully differential version (aalca_fd)
+
+aalca_fd serves differential column ADCs with the same gain of four, speed, current and corners. VINP takes
+the pixel column and VINN the column's reference, each through its own Cin; the output is VOUTP - VOUTN, a
+1 V differential step from VINP's 0.25 V step, with both outputs held at VCM (1.0 V, the reset level) by a
+common-mode feedback loop. Two new leaves join the shared ones, and design/aalca_fd.spice connects them:
+
+```
+ VINP ─(5k)─ aalca_fb (P side) ── INN ─┐                 ┌─ OAP ── VOUTP ── 1 pF (bench)
+ VINN ─(5k)─ aalca_fb (N side) ── INP ─┤ aalca_fd_ota    ├─ OAN ── VOUTN ── 1 pF (bench)
+                                       │ PMOS pair, fixed│
+ VCM ──────────────────────────────────┤ and controlled  │  aalca_comp x2 (N1P-OAP, N1N-OAN)
+                                       │ loads, two CS   │
+                                       └──VPB──VCMC──────┘
+ MODE ─► aalca_bias ── VPB          aalca_cmfb: VOUTP, VOUTN sensed against VCM ─► VCMC
+```
+
+- **aalca_fd_ota** (VDD VSS INP INN OUTP OUTN N1P N1N VPB VCMC SENSE): the PMOS pair and tail of
+  aalca_ota; NMOS first-stage loads, 70% fixed and 30% on VCMC; two NMOS common-source stages with PMOS loads
+  from VPB; a common-mode clamp, NMOS followers from VDD with their gates on SENSE, that pulls N1P and N1N up
+  if both outputs sit at a rail (off in normal operation).
+- **aalca_cmfb** (VDD VSS OUTP OUTN VCM VCMC VPB SENSE): two rhigh sense resistors from the outputs to SENSE,
+  bridged by cap_cmim; a PMOS error pair, SENSE against VCM, with its tail from VPB; the NMOS diode in the
+  SENSE branch that sets VCMC and carries the controlled loads' current.
+- aalca_bias, aalca_comp (twice) and aalca_fb (twice) as in aalca.
+
+VCM must be held at 1.0 V as VREF is, by a source of at most 500 Ohm with 5 pF at the pin. VINN must be held
+at the column's reference level through the same impedance as VINP.
+
 Every figure, with its limit, corner, source (model, schematic or extracted layout) and run, is in the
 datasheet, "AALCA datasheet" (doc/datasheet.md), which `make datasheet` writes from the last sign-off run.
 

@@ -446,7 +446,9 @@ aalca_bias and aalca_comp extracted), unless a note names a hand run.
   above 2.62 V, so the circuit has no second state at its rated supply; the trouble is the solver's.
 - Fix: each differential bench gives nodesets for the core's nodes (inputs and outputs 1 V, N1 0.72 V, VCMC
   1.1 V, VPB 1.95 V, TAIL 2.0 V, VFIX 1.3 V, ETAIL 2.1 V) and for each feedback network's quiet rail. No run of
-  this step's sign-off fell back, at any corner or on any of the 30 mismatch samples.
+  this step's sign-off fell back, at any corner or on any of the 30 mismatch samples. With the extracted
+  leaves of step 7 the stab_fd runs at ff_hot fell back again, 3.6 V putting VPB, TAIL and ETAIL well above
+  those values; they are now set from the supply (VDD - 1.35, VDD - 1.3 and VDD - 1.2 V).
 
 ### The common-mode error read the edges (bench/settle_fd.sp)
 - Failed: measured from the input edge to the end of the hold, the output common mode left VCM by 22 to
@@ -519,3 +521,17 @@ aalca_bias and aalca_comp extracted), unless a note names a hand run.
   rppd's.
 - Fix: layout/extblock.py draws nSD equal to the pSD over each rhigh and EXTBlock around each body, as the
   kit's own rhigh cell does. The resistor array has a p+ ring of its own 1 um out, so that pSD holds no tap.
+
+### The drawn feedback network read a gain ratio 0.14% low (layout/aalca_fb.tcl)
+- Failed: the first extraction of aalca_fb read Cin/Cf 0.135% under 4 at tt and 0.150% at ff
+  (`signoff run signoff/aalca_fb.toml`, row fb_gain_ratio), within its 0.5% but not from the units.
+- Cause: Cf carried 0.68 fF more than each Cin unit's share of the plate fringe: 0.36 fF on INN's landing
+  (the TopMetal1 tab and TopVia1 below Cf alone) and 0.31 fF on the switch's wiring.
+- Fix: the same tab and TopVia1 under every unit, and TopMetal1 stubs on the outer sides of C1 and C4 so that
+  every plate sees two strap ends: -0.063 to -0.077% over the corners. The rest is the switch's own wiring
+  on the Cf side, 0.31 fF. The units sit in one row, C1 C2 C5 C3 C4, inside a ring of 16 dummy MIM strips.
+
+### Two metal1 notches in the quiet rail (layout/aalca_fb.tcl)
+- Failed: the kit's DRC deck found two M1.b errors on the first drawing: a 0.15 um notch between the VDD
+  tap's via pad and the first inverter's source strap, and M16's source strap 0.1 um short of the VQ line.
+- Fix: the via moved, and the strap runs onto the VQ line.

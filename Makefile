@@ -95,6 +95,43 @@ crossings: python pex
 	python3 doc/crossings.py --config bench/crossings.toml --logs build/crossings --benches $(CROSSING_BENCHES) \
 	  --out doc/crossings.md $(CROSSINGS)
 
+# The column fixed-pattern record (design review RV7), outside CI: 200 fixed-seed mismatch samples of each
+# bench at tt, recorded with 95% intervals in doc/fpn.md, failures too. Each run writes its command as the
+# first line of build/fpn/RUN.log and its folder to build/fpn/RUN; signoff sim's status is not the target's.
+.PHONY: fpn
+FPN_SAMPLES := 200
+FPN_RUN      = command="$(strip signoff sim $(2) $(1) --corner tt --samples $(FPN_SAMPLES) $(3) -j 2 --out build/fpn/$(1))"; \
+  echo "$$command" > build/fpn/$(1).log; $$command >> build/fpn/$(1).log 2>&1; cat build/fpn/$(1).log
+
+fpn: python pex
+	@mkdir -p build/fpn
+	@$(call FPN_RUN,offset,bench/fpn.toml,--at fast=1)
+	@$(call FPN_RUN,pedestal,bench/fpn.toml,--at fast=1)
+	@$(call FPN_RUN,offset_fd,bench/fpn_fd.toml,--at fast=1)
+	@$(call FPN_RUN,fb_caps,bench/fpn_fb.toml)
+	python3 doc/fpn.py --runs build/fpn --samples $(FPN_SAMPLES) --out doc/fpn.md
+
+# Phase margin against output load at the worst corner (design review RV9), outside CI, recorded in
+# doc/loads.md, failures too. The corners run once at the stab benches' 1 pF to confirm the worst one;
+# bench/loads.toml and loads_fd.toml then sweep the load (.param cload) there, in both modes.
+# Each run writes the command that ran as its log's first line, for the record.
+.PHONY: loads
+LOAD_CORNER  := ff_hot
+LOAD_CORNERS := $(subst $(eval) ,$(comma),$(CORNERS))
+LOAD_MODES   := fast=0,1
+LOADS        := 0.5p,0.75p,1p,1.25p,1.5p,1.75p,2p
+LOAD_SIM      = echo "command: signoff sim $(2) --samples 0 -j 2 --out build/loads/$(1)" > build/loads/$(1).log; \
+  signoff sim $(2) --samples 0 -j 2 --out build/loads/$(1) >> build/loads/$(1).log 2>&1; cat build/loads/$(1).log
+
+loads: python pex
+	@mkdir -p build/loads
+	@$(call LOAD_SIM,corners,bench/loads.toml stab --corner $(LOAD_CORNERS) --at $(LOAD_MODES))
+	@$(call LOAD_SIM,corners_fd,bench/loads_fd.toml stab_fd --corner $(LOAD_CORNERS) --at $(LOAD_MODES))
+	@$(call LOAD_SIM,sweep,bench/loads.toml stab --corner $(LOAD_CORNER) --at $(LOAD_MODES) --at cload=$(LOADS))
+	@$(call LOAD_SIM,sweep_fd,bench/loads_fd.toml stab_fd --corner $(LOAD_CORNER) --at $(LOAD_MODES) --at cload=$(LOADS))
+	python3 doc/loads.py --logs build/loads --corner $(LOAD_CORNER) --corners $(LOAD_CORNERS) --loads $(LOADS) \
+	  --out doc/loads.md
+
 # Drawn cells: each layout/CELL.tcl places the kit's generators in Magic and writes build/layout/CELL.gds.
 # Magic leaves a Tcl error in its log and goes on, so the log is read as well as the GDS's presence.
 # An earlier run's .mag names generated subcells that were never saved, so each draw starts afresh.

@@ -82,18 +82,25 @@ mode: args python pex
 	$(SIM) mode --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(RUNS) > $(RUNS).log || true
 	@cat $(RUNS).log; $(call PRINTED,t_mode_us,$(RUNS).log)
 
-# Each block's shortest bench at the corner crossings, outside CI, recorded in doc/crossings.md, failures too.
-# The crossing corners are in bench/crossings.toml; each bench runs in the modes that its rows name.
-CROSSINGS        := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
-CROSSING_BENCHES := startup olgain stab settle
+# Each block's shortest bench at the corner crossings, outside CI, recorded in doc/crossings.md (aalca) and
+# doc/crossings_fd.md (aalca_fd), failures too. The crossing corners are in bench/crossings.toml and
+# crossings_fd.toml; each bench runs in the modes that its rows name.
+CROSSINGS           := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES    := startup olgain stab settle
+CROSSING_BENCHES_FD := startup_fd olgain_fd stab_fd settle_fd
 
 crossings: python pex
-	@mkdir -p build/crossings
+	@mkdir -p build/crossings build/crossings_fd
 	@for corner in $(CROSSINGS); do \
 	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner \
-	    > build/crossings/$$corner.log 2>&1; cat build/crossings/$$corner.log; done
+	    > build/crossings/$$corner.log 2>&1; cat build/crossings/$$corner.log; \
+	  signoff sim bench/crossings_fd.toml $(CROSSING_BENCHES_FD) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings_fd/$$corner > build/crossings_fd/$$corner.log 2>&1; cat build/crossings_fd/$$corner.log; done
 	python3 doc/crossings.py --config bench/crossings.toml --logs build/crossings --benches $(CROSSING_BENCHES) \
-	  --out doc/crossings.md $(CROSSINGS)
+	  --out doc/crossings.md $(CROSSINGS); status=$$?; \
+	python3 doc/crossings.py --config bench/crossings_fd.toml --logs build/crossings_fd \
+	  --benches $(CROSSING_BENCHES_FD) --out doc/crossings_fd.md \
+	  --title "AALCA_FD: each block's shortest bench at the corner crossings" $(CROSSINGS) && exit $$status
 
 # The column fixed-pattern record (design review RV7), outside CI: 200 fixed-seed mismatch samples of each
 # bench at tt, recorded with 95% intervals in doc/fpn.md, failures too. Each run writes its command as the
@@ -197,7 +204,7 @@ signoff-all: netlist layout pex
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j 2 || exit 1; done
 
 # doc/datasheet.md from the last sign-off run; a clean clone runs the sign-off first.
-datasheet:
+datasheet: netlist
 	@for report in $(REPORTS); do test -f $$report || { \
 	  echo "make datasheet: $$report is missing, so the sign-off runs first" >&2; $(MAKE) signoff-all || exit 1; break; }; done
 	python3 doc/datasheet.py --out doc/datasheet.md

@@ -31,8 +31,8 @@ COUNTS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
-WHERE = re.compile(r"^(\w+) fast=([01])(?:,? (.+))?$")
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+WHERE = re.compile(r"^(\w+)(?: fast=([01]))?(?:,? (.+))?$")
 
 # units by a figure's suffix
 SUFFIX_UNITS = [
@@ -186,7 +186,8 @@ def split_where(place):
     match = WHERE.match(place)
     if not match:
         raise DatasheetError(f"cannot read the place {place!r}")
-    return match[1], "fast" if match[2] == "1" else "slow", match[3] or ""
+    mode = {"1": "fast", "0": "slow"}.get(match[2], "")
+    return match[1], mode, match[3] or ""
 
 
 def source_of(config, row, netlist):

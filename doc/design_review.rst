@@ -186,7 +186,7 @@ figures of the rows are in the README's results table, with the run that made th
      - minor
      - a load sweep of phase margin from 0.5 to 2 pF at the worst corner, with the largest load that holds
        55 deg
-     - ``make loads`` and the datasheet's load table, "AALCA: phase margin against load"
+     - ``make loads`` and the datasheet's load table, "AALCA: phase margin against output load"
      - built
    * - RV10
      - two figures for the least phase margin at the crossings (59.8 and 58.73 deg); no gate area on RST

@@ -535,3 +535,29 @@ aalca_bias and aalca_comp extracted), unless a note names a hand run.
 - Failed: the kit's DRC deck found two M1.b errors on the first drawing: a 0.15 um notch between the VDD
   tap's via pad and the first inverter's source strap, and M16's source strap 0.1 um short of the VQ line.
 - Fix: the via moved, and the strap runs onto the VQ line.
+
+## Step 8: the differential model and the column records
+
+model/aalca_fd.sv holds aalca's equations on each half: the pair's half current (I5/2) tanh(gm1 vd / I5)
+into each side's Miller capacitor, the leak that sets A0, p2 and z, the rising slew limit, the charge on each
+op-amp input through Cin, Cf and Cp, the reset switches, and a first-order common-mode loop whose crossover
+is the transistors' own (stab_fd's amplify-phase CM loop, 7.7 to 12.4 MHz in fast mode). bench/model_fd.py
+fits it from block runs at each corner and compares the differential 0.1% settling with settle_fd: 0.53 to
+1.10% over the five corners (`signoff run signoff/aalca_fd.toml` of step 7, extracted leaves).
+
+### The model's offset had the wrong sign (model/aalca_fd.sv)
+- Failed: a 10 mV offset parameter held VOUTP - VOUTN at -10 mV in reset (tests/test_model_fd.py), while
+  offset_fd, whose nominal figure the bench hands the model, prints VOUTP - VOUTN.
+- Fix: the pair sees vd = INP - INN + Vos, so Vos is the offset bench's figure as it prints it.
+
+### The capacitor run found no operating point (bench/model_fd_caps.sp)
+- Failed: the differential capacitor run fell back to a transient operating point at tt, which the model
+  bench refuses, although each half of the deck converged alone.
+- Fix: nodesets for the stand-alone feedback networks' quiet rails, as the differential benches have.
+
+The fixed-pattern record (`make fpn`, "AALCA: column fixed-pattern record") gives the offset sigma over 200
+seeds as 1.31 mV (95% interval 1.19 to 1.45 mV), where the row's 30 seeds read 0.95 mV: design review RV7's
+figure. It also shows aalca_fd's output common mode in reset spreading by 10.5 mV sigma, from the VFIX leg
+and the CMFB's error pair; no row holds it, and offset_fd's 50 mV band (design review FD4) lies about five
+sigma out. The load record (`make loads`, "AALCA: phase margin against output load") puts the largest load
+that holds 55 deg at ff_hot at 1.36 pF for aalca (slow mode) and 1.95 pF for aalca_fd (DM loop, slow mode).

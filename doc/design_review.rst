@@ -148,7 +148,8 @@ figures of the rows are in the README's results table, with the run that made th
      - ``make crossings`` runs each block's shortest bench at slow and cold, fast and hot at 3.0 V, and
        the passives against the transistors, and records the result
      - the crossings record, "AALCA: each block's shortest bench at the corner crossings" (every row met;
-       least phase margin 58.01 deg, ff at 85 C and 3.0 V, slow mode, in ``make crossings`` of step 5)
+       least phase margin 58.5 deg, ff at 85 C and 3.0 V, slow mode, in ``make crossings`` with every leaf
+       drawn); "AALCA_FD: each block's shortest bench at the corner crossings" for the differential version
      - built
    * - RV6
      - in hold the reset PMOS leaks into INN (2 pA at ff, 3.6 V, 85 C), so the held output droops 4 mV/ms;

@@ -12,6 +12,7 @@ MODE     ?= fast
 CORNER   ?= tt
 VARIANT  ?= se
 LEAVES   := aalca_bias aalca_ota aalca_comp aalca_fb aalca_fd_ota aalca_cmfb
+PRODUCTS := aalca aalca_fd
 CONFIG    = $(if $(filter fd,$(VARIANT)),signoff/aalca_fd.toml,signoff/aalca.toml)
 FD        = $(if $(filter fd,$(VARIANT)),_fd,)
 FAST      = $(if $(filter fast,$(MODE)),1,0)
@@ -24,7 +25,7 @@ comma   := ,
 RUNS     = build/runs/$@-$(VARIANT)-$(CORNER)-$(MODE)
 export PDK := ihp-sg13g2
 
-.PHONY: all python netlist sim stab noise sweep layout pex rules pictures schematics plots model-check datasheet signoff-all check args
+.PHONY: all python netlist sim stab noise sweep layout pex lef rules pictures schematics plots model-check datasheet signoff-all check args
 .NOTPARALLEL:
 
 all: netlist
@@ -37,12 +38,17 @@ python:
 	  python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
 
 # xschem netlists each leaf into build/, one run at a time (several at once can cut a netlist).
-netlist: $(LEAVES:%=build/%.spice)
+netlist: $(LEAVES:%=build/%.spice) $(PRODUCTS:%=build/%.cell.spice)
 
 build/%.spice: design/%.sch design/%.sym
 	@mkdir -p build "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -o build -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "make: xschem wrote no .subckt $* into $@" >&2; rm -f $@; exit 1; }
+
+# A product cell's schematic for LVS (build/CELL.cell.spice): design/CELL.spice over its leaves' netlists,
+# without the route estimates that its layout now draws.
+build/%.cell.spice: design/%.spice design/assemble.py $(LEAVES:%=build/%.spice)
+	python3 design/assemble.py design/$*.spice $@
 
 args:
 	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "make: MODE=$(MODE) is not valid; use one of: $(MODES)" >&2; exit 2;; esac
@@ -145,7 +151,7 @@ loads: python pex
 DRAWN   := aalca_ota aalca_comp aalca_bias aalca_fb aalca_fd_ota aalca_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) $(PRODUCTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl | python
 	@mkdir -p build/layout; rm -f $@ build/layout/$*.mag
@@ -154,9 +160,19 @@ build/layout/%.gds: layout/%.tcl | python
 	@test -s $@ || { echo "make: Magic wrote no $@; see build/layout/$*.log" >&2; exit 1; }
 	python3 layout/extblock.py $@
 
+# Product cells: layout/CELL.tcl places its leaves' GDS as drawn (EXTBlock included) and routes them.
+$(PRODUCTS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl | python
+	@rm -f $@ build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@! grep -E -i '^error|invalid command|can.t read|wrong # args' build/layout/$*.log || { echo "make: Magic failed on layout/$*.tcl; see build/layout/$*.log" >&2; exit 1; }
+	@test -s $@ || { echo "make: Magic wrote no $@; see build/layout/$*.log" >&2; exit 1; }
+
+build/layout/aalca.gds: $(addprefix build/layout/,aalca_fb.gds aalca_ota.gds aalca_comp.gds aalca_bias.gds)
+build/layout/aalca_fd.gds: $(addprefix build/layout/,aalca_fb.gds aalca_fd_ota.gds aalca_comp.gds aalca_cmfb.gds aalca_bias.gds)
+
 # The kit's LU.b and wide-line spacing rules, measured by the project's own script on each drawn cell.
 rules: layout
-	python3 layout/ihp_rules.py $(DRAWN:%=build/layout/%.gds)
+	python3 layout/ihp_rules.py $(DRAWN:%=build/layout/%.gds) $(PRODUCTS:%=build/layout/%.gds)
 
 # The layout pictures of the datasheet (doc/layout_CELL.png), rendered with the kit's layer colours.
 pictures: layout
@@ -169,10 +185,21 @@ schematics:
 
 # Magic's C-only extraction of each drawn cell (build/extracted/CELL.spice, by the cell's own configuration),
 # then the NWell junctions that Magic leaves out: build/extracted/CELL.wells.spice, the netlist signed off.
+# A product cell is extracted whole, by its own configuration signoff/CELL_cell.toml.
 pex: layout netlist
 	@for cell in $(DRAWN); do signoff extract -D wells= signoff/$$cell.toml $$cell || exit 1; \
 	  python3 layout/well_junction.py build/layout/$$cell.gds build/extracted/$$cell.spice \
 	    build/extracted/$$cell.wells.spice || exit 1; done
+	@for cell in $(PRODUCTS); do signoff extract -D wells= signoff/$${cell}_cell.toml $$cell || exit 1; \
+	  python3 layout/well_junction.py build/layout/$$cell.gds build/extracted/$$cell.spice \
+	    build/extracted/$$cell.wells.spice || exit 1; done
+
+# The product cells' LEF abstracts (build/lef/CELL.lef), pins in their symbols' order. lef/CELL.lef is the
+# committed copy: signoff's rebuilt check holds it equal to this one, so copy it over after a change.
+lef: $(PRODUCTS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/layout/%.gds design/%.sym layout/lef.py | python
+	python3 layout/lef.py build/layout/$*.gds design/$*.sym $@
 
 # The model bench at CORNER: model/aalca.sv fitted to block runs of the drawn core, its 0.1% settling time
 # against the transistors' (t_model_ns, t_xtor_ns, settle_err_pct); the whole run is in
@@ -200,7 +227,7 @@ plots: python pex
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REPORTS := $(CONFIGS:signoff/%.toml=build/signoff/%/report.json)
 
-signoff-all: netlist layout pex
+signoff-all: netlist layout pex lef
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j 2 || exit 1; done
 
 # doc/datasheet.md from the last sign-off run; a clean clone runs the sign-off first.
@@ -211,7 +238,7 @@ datasheet: netlist
 
 # The test command: netlist and layout from source, the project's tests and rules, every sign-off
 # configuration whole, the datasheet from that run (into build/, so the committed one stays), the open list.
-check: python netlist layout rules pex
+check: python netlist layout rules pex lef
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	python3 doc/datasheet.py --out build/datasheet.md

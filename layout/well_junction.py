@@ -9,7 +9,8 @@
 Magic's extraction on this kit leaves the NWell-to-substrate junction out, so an isolated well (the input
 pair's, on TAIL) loses its capacitance. Each well's net is found from its taps up through the metal to the
 top cell's labels; its area and edge give a capacitor to the substrate net at zero bias, the most that the
-junction holds.
+junction holds. In a product cell, a well whose net stays inside a placed leaf is named by the leaf's
+label after the instance's name, as the extraction names that net (xota_TAIL as xamp_xota_tail).
 """
 
 import re
@@ -25,8 +26,9 @@ EDGE_FF_PER_UM  = 0.4713
 SUBSTRATE       = "VSS"
 
 WELL, ACTIV, PSD, GATPOLY, CONT = (31, 0), (1, 0), (14, 0), (5, 0), (6, 0)
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
-VIAS   = [(19, 0), (29, 0), (49, 0), (66, 0)]
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+VIAS   = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+INSTANCE_NAME = 61
 LABEL_DATATYPE = 25
 
 
@@ -75,17 +77,40 @@ def well_nets(path):
 
     wells = db.Region(top.begin_shapes_rec(layout.layer(*WELL)))
     wells.merge()
+    names = instance_names(layout, top)
     found = []
     for polygon in wells.each():
         probe = interior_point(polygon)
-        net = l2n.probe_net(well, probe)
+        path = []
+        net = l2n.probe_net(well, probe, path)
         name = net.name if net is not None else None
         if not name:
             raise Unusable(f"{path}: the NWell at {polygon.bbox().to_dtype(layout.dbu)} reaches no label")
+        if path:
+            name = "_".join([instance_name(names, one, polygon, layout) for one in path] + [name])
         area = polygon.area() * layout.dbu ** 2
         edge = polygon.perimeter() * layout.dbu
         found.append((name, area, edge))
     return found
+
+
+def instance_names(layout, top):
+    """{(cell name, placement): name} of the top cell's instances, from the names that Magic writes."""
+    names = {}
+    for instance in top.each_inst():
+        name = instance.property(INSTANCE_NAME)
+        if name:
+            names[instance.cell.name, str(instance.dcplx_trans)] = str(name)
+    return names
+
+
+def instance_name(names, subcircuit, polygon, layout):
+    if subcircuit is None:
+        raise Unusable(f"the NWell at {polygon.bbox().to_dtype(layout.dbu)} lies in a placed cell that no wire of the top cell reaches")
+    key = (subcircuit.circuit_ref().name, str(subcircuit.trans))
+    if key not in names:
+        raise Unusable(f"the NWell at {polygon.bbox().to_dtype(layout.dbu)} lies in a cell placed without a name")
+    return names[key]
 
 
 def interior_point(polygon):
@@ -115,11 +140,20 @@ def add_junctions(netlist, wells):
     nets |= {word.lower() for line in lines if re.match(r"\.subckt\b", line, re.I) for word in line.split()[2:]}
     added = ["* NWell junctions to the substrate, zero bias (layout/well_junction.py)"]
     for number, (name, area, edge) in enumerate(wells, 1):
-        if name.lower() not in nets:
-            raise Unusable(f"the well's net {name} is not in the netlist")
+        name = netlist_name(name, nets)
         farads = (AREA_FF_PER_UM2 * area + EDGE_FF_PER_UM * edge) * 1e-15
         added.append(f"Cwell{number} {name} {SUBSTRATE} {farads:.6g}  $ {area:.1f} um2, {edge:.1f} um of edge")
     return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
+
+
+def netlist_name(name, nets):
+    """The netlist's name of a well's net: the same, or the one net whose name ends with _NAME."""
+    if name.lower() in nets:
+        return name
+    endings = sorted(net for net in nets if net.endswith("_" + name.lower()))
+    if len(endings) != 1:
+        raise Unusable(f"the well's net {name} is not in the netlist" + (f" (it could be {', '.join(endings)})" if endings else ""))
+    return endings[0]
 
 
 def main(argv):

@@ -125,3 +125,62 @@ def test_garbled_layout(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(gds), str(source), str(tmp_path / "o.spice")],
                             capture_output=True, text=True)
     assert result.returncode == 1
+
+
+# A product cell: the pair's well inside a placed leaf, which Magic names by GDS property 61. Its net
+# stays in the leaf, and the extraction names it after the schematic's path (xamp_xota_tail). Each leaf
+# reaches the top cell's VSS rail, as a placed leaf does.
+PRODUCT_NETLIST = """* product, extracted by Magic
+.subckt product VDD VSS
+X1 VDD G xamp_xota_tail xamp_xota_tail sg13_hv_pmos w=1u l=1u
+X2 VDD G xamp_xother_tail xamp_xother_tail sg13_hv_pmos w=1u l=1u
+.ends product
+"""
+
+
+def product(tmp_path, names, netlist=PRODUCT_NETLIST):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    leaf = layout.create_cell("leaf")
+    for name, x1, y1, x2, y2 in PAIR_WELL:
+        leaf.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(x1, y1, x2, y2))
+    leaf.shapes(layout.layer(*LABELS["Metal1"])).insert(db.DText("TAIL", 2, 2))
+    leaf.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.DBox(12, 0, 14, 20))
+    top = layout.create_cell("product")
+    top.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.DBox(0, -5, 40 * len(names), -3))
+    top.shapes(layout.layer(*LABELS["Metal1"])).insert(db.DText("VSS", 1, -4))
+    for number, name in enumerate(names):
+        instance = top.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(db.DVector(40 * number, 0))))
+        top.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.DBox(40 * number + 12, -4, 40 * number + 14, 1))
+        if name:
+            instance.set_property(61, name)
+    gds = tmp_path / "product.gds"
+    layout.write(str(gds))
+    source = tmp_path / "product.spice"
+    source.write_text(netlist)
+    out = tmp_path / "product.wells.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(gds), str(source), str(out)], capture_output=True, text=True)
+    return result, out
+
+
+def test_well_inside_a_placed_leaf(tmp_path):
+    result, out = product(tmp_path, ["xota"])
+    assert result.returncode == 0, result.stderr
+    assert list(capacitors(out.read_text())) == ["xamp_xota_tail"]
+
+
+def test_two_placements_keep_their_names(tmp_path):
+    result, out = product(tmp_path, ["xother", "xota"])
+    assert result.returncode == 0, result.stderr
+    assert sorted(capacitors(out.read_text())) == ["xamp_xota_tail", "xamp_xother_tail"]
+
+
+def test_leaf_placed_without_a_name(tmp_path):
+    result, out = product(tmp_path, [""])
+    assert result.returncode == 1 and not out.exists()
+
+
+def test_ambiguous_leaf_net(tmp_path):
+    netlist = PRODUCT_NETLIST.replace("xamp_xother_tail", "ymp_xota_tail")
+    result, out = product(tmp_path, ["xota"], netlist)
+    assert result.returncode == 1 and "could be" in result.stderr

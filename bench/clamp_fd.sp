@@ -54,7 +54,7 @@ CLN voutn vss 1p
 .nodeset v(voutp)=1 v(voutn)=1
 .nodeset v(xdut.xamp.inn)=1 v(xdut.xamp.inp)=1 v(xdut.xamp.n1p)=0.72 v(xdut.xamp.n1n)=0.72 v(xdut.xamp.vcmc)=1.1 v(xdut.xamp.sense)=1
 .nodeset v(xdut.xamp.vpb)={vdd-1.35} v(xdut.xamp.xota.tail)={vdd-1.3} v(xdut.xamp.xota.vfix)=1.3 v(xdut.xamp.xcmfb.etail)={vdd-1.2}
-.nodeset v(xdut.xamp.xfbp.vq)=2.4 v(xdut.xamp.xfbp.vd2)=1.6 v(xdut.xamp.xfbp.vd3)=0.8 v(xdut.xamp.xfbn.vq)=2.4 v(xdut.xamp.xfbn.vd2)=1.6 v(xdut.xamp.xfbn.vd3)=0.8
+.nodeset v(xdut.xamp.xfbp.vq)=2.26 v(xdut.xamp.xfbp.vd2)=1.5 v(xdut.xamp.xfbp.vd3)=0.75 v(xdut.xamp.xfbn.vq)=2.26 v(xdut.xamp.xfbn.vd2)=1.5 v(xdut.xamp.xfbn.vd3)=0.75
 
 .control
 * tran here, never as a .tran line: batch mode would run the transient twice

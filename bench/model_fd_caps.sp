@@ -54,11 +54,11 @@ CAC5  xa5.inn drv5 1
 VDRV5 drv5  0 dc 0 ac 1
 .nodeset v(xa5.inn)=1 v(xa5.inp)=1 v(oap5)=1 v(oan5)=1 v(voutp5)=1 v(voutn5)=1 v(xa5.n1p)=0.72 v(xa5.n1n)=0.72 v(xa5.vcmc)=1.1
 .nodeset v(xa5.vpb)={vdd-1.35} v(xa5.xota.tail)={vdd-1.3} v(xa5.xota.vfix)=1.3 v(xa5.xcmfb.etail)={vdd-1.2}
-.nodeset v(xa5.xfbp.vq)=2.4 v(xa5.xfbp.vd2)=1.6 v(xa5.xfbp.vd3)=0.8 v(xa5.xfbn.vq)=2.4 v(xa5.xfbn.vd2)=1.6 v(xa5.xfbn.vd3)=0.8
+.nodeset v(xa5.xfbp.vq)=2.26 v(xa5.xfbp.vd2)=1.5 v(xa5.xfbp.vd3)=0.75 v(xa5.xfbn.vq)=2.26 v(xa5.xfbn.vd2)=1.5 v(xa5.xfbn.vd3)=0.75
 
 * the feedback networks' quiet rails, for ngspice's operating point (see settle_fd)
-.nodeset v(xf1.vq)=2.4 v(xf1.vd2)=1.6 v(xf1.vd3)=0.8 v(xf2.vq)=2.4 v(xf2.vd2)=1.6 v(xf2.vd3)=0.8
-.nodeset v(xf3.vq)=2.4 v(xf3.vd2)=1.6 v(xf3.vd3)=0.8
+.nodeset v(xf1.vq)=2.26 v(xf1.vd2)=1.5 v(xf1.vd3)=0.75 v(xf2.vq)=2.26 v(xf2.vd2)=1.5 v(xf2.vd3)=0.75
+.nodeset v(xf3.vq)=2.26 v(xf3.vd2)=1.5 v(xf3.vd3)=0.75
 
 .csparam freq={freq}
 .control

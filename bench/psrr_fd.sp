@@ -43,11 +43,11 @@ XI vddi vss mode vsrci voutpi voutni copy
 .nodeset v(voutps)=1 v(voutns)=1
 .nodeset v(xs.xdut.xamp.inn)=1 v(xs.xdut.xamp.inp)=1 v(xs.xdut.xamp.n1p)=0.72 v(xs.xdut.xamp.n1n)=0.72 v(xs.xdut.xamp.vcmc)=1.1 v(xs.xdut.xamp.sense)=1
 .nodeset v(xs.xdut.xamp.vpb)={vdd-1.35} v(xs.xdut.xamp.xota.tail)={vdd-1.3} v(xs.xdut.xamp.xota.vfix)=1.3 v(xs.xdut.xamp.xcmfb.etail)={vdd-1.2}
-.nodeset v(xs.xdut.xamp.xfbp.vq)=2.4 v(xs.xdut.xamp.xfbp.vd2)=1.6 v(xs.xdut.xamp.xfbp.vd3)=0.8 v(xs.xdut.xamp.xfbn.vq)=2.4 v(xs.xdut.xamp.xfbn.vd2)=1.6 v(xs.xdut.xamp.xfbn.vd3)=0.8
+.nodeset v(xs.xdut.xamp.xfbp.vq)=2.26 v(xs.xdut.xamp.xfbp.vd2)=1.5 v(xs.xdut.xamp.xfbp.vd3)=0.75 v(xs.xdut.xamp.xfbn.vq)=2.26 v(xs.xdut.xamp.xfbn.vd2)=1.5 v(xs.xdut.xamp.xfbn.vd3)=0.75
 .nodeset v(voutpi)=1 v(voutni)=1
 .nodeset v(xi.xdut.xamp.inn)=1 v(xi.xdut.xamp.inp)=1 v(xi.xdut.xamp.n1p)=0.72 v(xi.xdut.xamp.n1n)=0.72 v(xi.xdut.xamp.vcmc)=1.1 v(xi.xdut.xamp.sense)=1
 .nodeset v(xi.xdut.xamp.vpb)={vdd-1.35} v(xi.xdut.xamp.xota.tail)={vdd-1.3} v(xi.xdut.xamp.xota.vfix)=1.3 v(xi.xdut.xamp.xcmfb.etail)={vdd-1.2}
-.nodeset v(xi.xdut.xamp.xfbp.vq)=2.4 v(xi.xdut.xamp.xfbp.vd2)=1.6 v(xi.xdut.xamp.xfbp.vd3)=0.8 v(xi.xdut.xamp.xfbn.vq)=2.4 v(xi.xdut.xamp.xfbn.vd2)=1.6 v(xi.xdut.xamp.xfbn.vd3)=0.8
+.nodeset v(xi.xdut.xamp.xfbp.vq)=2.26 v(xi.xdut.xamp.xfbp.vd2)=1.5 v(xi.xdut.xamp.xfbp.vd3)=0.75 v(xi.xdut.xamp.xfbn.vq)=2.26 v(xi.xdut.xamp.xfbn.vd2)=1.5 v(xi.xdut.xamp.xfbn.vd3)=0.75
 
 .control
 * output levels, to show the 100 GOhm resistors set a sane point

@@ -67,19 +67,19 @@ IPNCR vss voutncr dc 0 ac 0
 .nodeset v(voutpda)=1 v(voutnda)=1 v(oapda)=1 v(oanda)=1
 .nodeset v(xda.xa.inn)=1 v(xda.xa.inp)=1 v(xda.xa.n1p)=0.72 v(xda.xa.n1n)=0.72 v(xda.xa.vcmc)=1.1 v(xda.xa.sense)=1
 .nodeset v(xda.xa.vpb)={vdd-1.35} v(xda.xa.xota.tail)={vdd-1.3} v(xda.xa.xota.vfix)=1.3 v(xda.xa.xcmfb.etail)={vdd-1.2}
-.nodeset v(xda.xa.xfbp.vq)=2.4 v(xda.xa.xfbp.vd2)=1.6 v(xda.xa.xfbp.vd3)=0.8 v(xda.xa.xfbn.vq)=2.4 v(xda.xa.xfbn.vd2)=1.6 v(xda.xa.xfbn.vd3)=0.8
+.nodeset v(xda.xa.xfbp.vq)=2.3 v(xda.xa.xfbp.vd2)=1.53 v(xda.xa.xfbp.vd3)=0.77 v(xda.xa.xfbn.vq)=2.3 v(xda.xa.xfbn.vd2)=1.53 v(xda.xa.xfbn.vd3)=0.77
 .nodeset v(voutpca)=1 v(voutnca)=1 v(oapca)=1 v(oanca)=1
 .nodeset v(xca.xa.inn)=1 v(xca.xa.inp)=1 v(xca.xa.n1p)=0.72 v(xca.xa.n1n)=0.72 v(xca.xa.vcmc)=1.1 v(xca.xa.sense)=1
 .nodeset v(xca.xa.vpb)={vdd-1.35} v(xca.xa.xota.tail)={vdd-1.3} v(xca.xa.xota.vfix)=1.3 v(xca.xa.xcmfb.etail)={vdd-1.2}
-.nodeset v(xca.xa.xfbp.vq)=2.4 v(xca.xa.xfbp.vd2)=1.6 v(xca.xa.xfbp.vd3)=0.8 v(xca.xa.xfbn.vq)=2.4 v(xca.xa.xfbn.vd2)=1.6 v(xca.xa.xfbn.vd3)=0.8
+.nodeset v(xca.xa.xfbp.vq)=2.3 v(xca.xa.xfbp.vd2)=1.53 v(xca.xa.xfbp.vd3)=0.77 v(xca.xa.xfbn.vq)=2.3 v(xca.xa.xfbn.vd2)=1.53 v(xca.xa.xfbn.vd3)=0.77
 .nodeset v(voutpdr)=1 v(voutndr)=1 v(oapdr)=1 v(oandr)=1
 .nodeset v(xdr.xa.inn)=1 v(xdr.xa.inp)=1 v(xdr.xa.n1p)=0.72 v(xdr.xa.n1n)=0.72 v(xdr.xa.vcmc)=1.1 v(xdr.xa.sense)=1
 .nodeset v(xdr.xa.vpb)={vdd-1.35} v(xdr.xa.xota.tail)={vdd-1.3} v(xdr.xa.xota.vfix)=1.3 v(xdr.xa.xcmfb.etail)={vdd-1.2}
-.nodeset v(xdr.xa.xfbp.vq)=2.4 v(xdr.xa.xfbp.vd2)=1.6 v(xdr.xa.xfbp.vd3)=0.8 v(xdr.xa.xfbn.vq)=2.4 v(xdr.xa.xfbn.vd2)=1.6 v(xdr.xa.xfbn.vd3)=0.8
+.nodeset v(xdr.xa.xfbp.vq)=2.3 v(xdr.xa.xfbp.vd2)=1.53 v(xdr.xa.xfbp.vd3)=0.77 v(xdr.xa.xfbn.vq)=2.3 v(xdr.xa.xfbn.vd2)=1.53 v(xdr.xa.xfbn.vd3)=0.77
 .nodeset v(voutpcr)=1 v(voutncr)=1 v(oapcr)=1 v(oancr)=1
 .nodeset v(xcr.xa.inn)=1 v(xcr.xa.inp)=1 v(xcr.xa.n1p)=0.72 v(xcr.xa.n1n)=0.72 v(xcr.xa.vcmc)=1.1 v(xcr.xa.sense)=1
 .nodeset v(xcr.xa.vpb)={vdd-1.35} v(xcr.xa.xota.tail)={vdd-1.3} v(xcr.xa.xota.vfix)=1.3 v(xcr.xa.xcmfb.etail)={vdd-1.2}
-.nodeset v(xcr.xa.xfbp.vq)=2.4 v(xcr.xa.xfbp.vd2)=1.6 v(xcr.xa.xfbp.vd3)=0.8 v(xcr.xa.xfbn.vq)=2.4 v(xcr.xa.xfbn.vd2)=1.6 v(xcr.xa.xfbn.vd3)=0.8
+.nodeset v(xcr.xa.xfbp.vq)=2.3 v(xcr.xa.xfbp.vd2)=1.53 v(xcr.xa.xfbp.vd3)=0.77 v(xcr.xa.xfbn.vq)=2.3 v(xcr.xa.xfbn.vd2)=1.53 v(xcr.xa.xfbn.vd3)=0.77
 
 .control
 * voltage injection, then current injection

@@ -449,6 +449,16 @@ aalca_bias and aalca_comp extracted), unless a note names a hand run.
   this step's sign-off fell back, at any corner or on any of the 30 mismatch samples. With the extracted
   leaves of step 7 the stab_fd runs at ff_hot fell back again, 3.6 V putting VPB, TAIL and ETAIL well above
   those values; they are now set from the supply (VDD - 1.35, VDD - 1.3 and VDD - 1.2 V).
+- Failed again: the review of step 8 (S9-1) found stab_fd's amplify-phase copy at the crossing ff, 3.0 V,
+  85 C still falling back, with its tail in triode, and loopgain.py printing 59.61 deg from that state; the
+  crossings record had taken it as met. The quiet rails' nodeset (2.4 V) lay 0.25 V above VQ there.
+- Fix: every post step that reads an operating point now runs bench/operating_point.py first, which fails
+  the run on ngspice's transient fallback, in both versions' configurations. The quiet rails' nodesets are
+  2.3 V in stab_fd and 2.26 V elsewhere (VQ is 2.26 V at ff_hot and 2.56 V at ss_cold); with them, and no
+  other value tried, every differential bench found a true operating point at the five corners and the four
+  crossings in both modes, and on offset_fd's 30 and psrr_fd's 10 mismatch samples (`signoff sim` runs of
+  step 9). Operating points from a setting closer to each bench's own levels made more runs fall back, so
+  the values stay those that the runs showed sound.
 
 ### The common-mode error read the edges (bench/settle_fd.sp)
 - Failed: measured from the input edge to the end of the hold, the output common mode left VCM by 22 to

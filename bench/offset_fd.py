@@ -61,6 +61,10 @@ def main(argv):
         print(f"offset_fd: {why}, so the offset is printed as {FAILING:.0f} mV")
     print(f"vos_mv = {vos:.4f}")
 
+    # the output common mode's distance from VCM in reset, which the start-up row's 20 mV band must hold
+    cm = 1e3 * abs((levels["voutp_v"] + levels["voutn_v"]) / 2 - levels["vcm_v"])
+    print(f"vcm_reset_mv = {FAILING if why else cm:.4f}")
+
 
 if __name__ == "__main__":
     main(sys.argv)

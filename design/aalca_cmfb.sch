@@ -8,7 +8,7 @@ T {aalca_cmfb (VDD VSS OUTP OUTN VCM VCMC VPB SENSE), typed out by design/fd_lea
 T {aalca_cmfb: common-mode feedback. RSP and RSN average OUTP and OUTN at SENSE; the PMOS pair MEP/MEN compares SENSE with VCM.
 MDC, the diode in the SENSE branch, sets VCMC: the output common mode up -> I(MEP) down -> VCMC down -> M4P/M4N sink less
 -> N1P/N1N up -> M6P/M6N pull the outputs down. The outputs are sensed past Tian's probes (design review FD1).
-Loop at tt: CM crossover 9.0 to 9.7 MHz and 70.7 deg fast, 3.7 to 3.9 MHz and 66.3 deg slow; worst 62.2 deg (ff_hot slow, reset)
+Loop at tt: CM crossover 9.0 to 9.7 MHz and 70.7 deg fast, 3.7 to 3.9 MHz and 66.3 deg slow (schematic); worst 59.9 deg with the drawn leaves (ff_hot slow, reset)
 Static error dI/(K gm/2): 24 mV per uA of load-to-pair error, 6 mV per 1% of the half tail; +1.2 mV at tt} 0 -650 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -260 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {iopin.sym} 0 -200 0 0 {name=p2 lab=VSS sim_pinnumber=2}

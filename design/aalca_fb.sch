@@ -205,4 +205,5 @@ M15/M16: the same inverter on VQ: its high level is VQ's, which moves 0.04 to 0.
 T {R1: rhigh, w=0.5u l=300u, 0.82 MOhm at tt -- feeds 0.3 to 2.1 uA into the diodes over the corners
 M17-M19: NMOS diodes W=4u L=1u in series -- VQ = 2.27 to 2.56 V over the corners: the dummy's VGS is
 1.3 V or more, and M2 stays off with OUT at 2 V
-C6: cap_cmim 11.5u square, 0.2 pF -- holds VQ while M16 charges the dummy's gate (about 10 fC, 50 mV)} 0 1200 0 0 0.3 0.3 {}
+C6: cap_cmim 11.5u square, 0.2 pF -- holds VQ while M16 charges the dummy's gate: VQ dips 85 to 100 mV
+and is back within 1 mV in 315 to 370 ns; the benches bring VIN's edge 300 ns after RST falls} 0 1200 0 0 0.3 0.3 {}

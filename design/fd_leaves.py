@@ -130,7 +130,7 @@ def cmfb(path):
     s.text(0, -650, "aalca_cmfb: common-mode feedback. RSP and RSN average OUTP and OUTN at SENSE; the PMOS pair MEP/MEN compares SENSE with VCM.\n"
            "MDC, the diode in the SENSE branch, sets VCMC: the output common mode up -> I(MEP) down -> VCMC down -> M4P/M4N sink less\n"
            "-> N1P/N1N up -> M6P/M6N pull the outputs down. The outputs are sensed past Tian's probes (design review FD1).\n"
-           "Loop at tt: CM crossover 9.0 to 9.7 MHz and 70.7 deg fast, 3.7 to 3.9 MHz and 66.3 deg slow; worst 62.2 deg (ff_hot slow, reset)\n"
+           "Loop at tt: CM crossover 9.0 to 9.7 MHz and 70.7 deg fast, 3.7 to 3.9 MHz and 66.3 deg slow (schematic); worst 59.9 deg with the drawn leaves (ff_hot slow, reset)\n"
            "Static error dI/(K gm/2): 24 mV per uA of load-to-pair error, 6 mV per 1% of the half tail; +1.2 mV at tt", 0.3)
     ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "OUTP"), ("ipin", "OUTN"), ("ipin", "VCM"), ("opin", "VCMC"),
              ("ipin", "VPB"), ("opin", "SENSE")]

@@ -22,9 +22,11 @@ SCHEMATIC_FD = "aalca_fd_schematic"
 DRAWN        = ["aalca_ota", "aalca_comp", "aalca_bias", "aalca_fb", "aalca_fd_ota", "aalca_cmfb"]
 LEAVES       = ["aalca_bias", "aalca_ota", "aalca_comp", "aalca_fb"]
 LEAVES_FD    = ["aalca_fd_ota", "aalca_cmfb"]
+PRODUCTS     = {"aalca_cell": "aalca", "aalca_fd_cell": "aalca_fd"}   # configuration: product cell
 
 PLOTS      = {"settling": "plot_settling.png", "loopgain": "plot_loopgain.png", "noise": "plot_noise.png"}
 LAYOUTS    = {cell: f"layout_{cell}.png" for cell in DRAWN}
+PRODUCT_LAYOUTS = {cell: f"layout_{cell}.png" for cell in PRODUCTS.values()}
 SCHEMATICS = {cell: f"schematic_{cell}.png" for cell in LEAVES + LEAVES_FD}
 
 COUNTS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
@@ -362,7 +364,7 @@ def row_table(rows):
     for row in rows:
         where = f"{row['corner']}, {row['note']}" if row["note"] else row["corner"]
         worst = row["worst"] or "none"
-        status = row["status"] + (" (on the open list, section 13)" if row["pending"] else "")
+        status = row["status"] + (" (on the open list, section 14)" if row["pending"] else "")
         out.append(f"| {row['name']} | {short_about(row['about'])} | {row['limit_text']} | {worst} | {where} | "
                    f"{row['mode']} | {row['source']} | {row['run']} | {status} |")
     return out
@@ -425,13 +427,15 @@ def section_pins(netlists):
         "| VDD | supply | positive supply | 3.3 V nominal, 3.0 to 3.6 V |",
         "| VSS | supply | ground | 0 V |",
         "| VIN | input | pixel column, driven through the pixel source follower's impedance (5 kOhm in every "
-        "testbench) | 2.0 V at reset, stepping down by up to 0.25 V |",
+        "testbench); its step comes at least 300 ns after RST falls, as in every testbench, while the quiet rail "
+        "recovers | 2.0 V at reset, stepping down by up to 0.25 V |",
         "| VREF | input | reset level and the op-amp's non-inverting input, shared by the columns of a chip | "
         "1.0 V from a source of at most 500 Ohm, 5 pF to VSS at the pin |",
         "| VOUT | output | amplifier output, to the column ADC's sampling capacitor | 1.0 V at reset, up to 2.0 V; "
         "1 pF load |",
         f"| RST | input | reset: high closes the reset switch across Cf; drives {rst:.2f} um2 of gate | "
-        "0 V low, VDD high |",
+        "0 V low, VDD high; 2 ns edges in every testbench (a 200 ns edge draws 5.9 to 9.2 pC an edge through "
+        "the first inverter, design review S9-3) |",
         f"| MODE | input | high selects fast mode, low slow mode; changed only while RST is high (section 8); "
         f"drives {mode:.2f} um2 of gate | 0 V low, VDD high |",
         "",
@@ -772,6 +776,48 @@ def section_layout(number, cells, pictures):
     return out + pictures.gallery(LAYOUTS, "layout")
 
 
+def section_products(number, products, pictures):
+    out = [
+        f"## {number}. Product cells",
+        "",
+        "Each product cell is drawn in Magic from its leaves' layouts, as they are signed off, with the routes "
+        "between them and the supplies as TopMetal1 rails; its LEF abstract is lef/CELL.lef and its xschem "
+        "symbol design/CELL.sym. Each is judged whole by a sign-off run of its own: the kit's DRC deck, LVS of "
+        "the whole layout against the assembled SPICE, the LEF abstract against the layout, the committed LEF "
+        "against the one just built, and the fast-mode settling of the whole extracted cell at every corner.",
+        "",
+        *section_runs(products, "The figures of this section come from the product cells' own runs."),
+        "The product cells' figures are given in the following table.",
+        "",
+        "| cell | area | wiring capacitance | DRC | LVS | LEF |",
+        "|---|---|---|---|---|---|",
+    ]
+    for run in products:
+        cell = PRODUCTS[run.name]
+        figures = run.report["figures"]
+        for key in (f"{cell}.area_um2", f"{cell}.wiring_fF"):
+            if not isinstance(figures.get(key), (int, float)):
+                raise DatasheetError(f"{run.name}: report.json has no figure {key}")
+        checks = {}
+        for check in ("drc", "lvs", "lef"):
+            items = run.report["checks"].get(check, {}).get("items", [])
+            if not items:
+                raise DatasheetError(f"{run.name}: report.json has no {check} result")
+            checks[check] = "; ".join(f"{item['status']}: {item['text']}" for item in items)
+        out.append(f"| {cell} | {figures[f'{cell}.area_um2']:.1f} um2 | {figures[f'{cell}.wiring_fF']:.1f} fF | "
+                   f"{checks['drc']} | {checks['lvs']} | {checks['lef']} |")
+    out += [
+        "",
+        "Each product cell's own row, on its whole extracted layout, is given in the following table.",
+        "",
+        *row_table([row for run in products for row in run.rows]),
+        "",
+        "The two product cells are pictured below.",
+        "",
+    ]
+    return out + pictures.gallery(PRODUCT_LAYOUTS, "layout")
+
+
 def model_figures(main, bench):
     corners = [corner["name"] for corner in main.config["corners"]]
     figures = {}
@@ -872,6 +918,7 @@ def document(runs, configs, doc, readme, pending_path, commit, netlists):
     schematic = Run(SCHEMATIC, runs, configs)
     schematic_fd = Run(SCHEMATIC_FD, runs, configs)
     cells = [Run(cell, runs, configs) for cell in DRAWN]
+    products = [Run(name, runs, configs) for name in PRODUCTS]
     pictures = Pictures(doc)
     pending = read_pending(pending_path)
 
@@ -880,7 +927,7 @@ def document(runs, configs, doc, readme, pending_path, commit, netlists):
         "",
         f"This datasheet is generated by `make datasheet` (doc/datasheet.py) at commit {commit} from the last "
         f"sign-off runs, whose main reports ({MAIN}, {MAIN_FD}) are dated {main.date()} and {main_fd.date()}. "
-        "Sections 4, 5 and 12 list the runs. It is not edited by hand.",
+        "Sections 4, 5, 11 and 12 list the runs. It is not edited by hand.",
         "",
     ]
     out += section_description(readme, pictures)
@@ -894,8 +941,9 @@ def document(runs, configs, doc, readme, pending_path, commit, netlists):
     out += section_noise(9, [main, main_fd], pictures)
     out += section_records(10, doc, RECORDS)
     out += section_layout(11, cells, pictures)
-    out += section_model(12, main, main_fd)
-    out += section_open(13, [main, main_fd], [schematic, schematic_fd, *cells], pending)
+    out += section_products(12, products, pictures)
+    out += section_model(13, main, main_fd)
+    out += section_open(14, [main, main_fd], [schematic, schematic_fd, *cells, *products], pending)
     return "\n".join(out)
 
 

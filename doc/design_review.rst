@@ -298,8 +298,9 @@ or run that now covers it.
      - serious
      - the CMFB's diode carries the controlled load's current (K = 1) and controls 30% of the load; the CM
        crossover sits 6 times or more under VCMC's pole
-     - phase_margin_cm at every corner, both modes and phases (62.3 deg worst, ff_hot slow); stab_fd prints
-       fc_cm_mhz; tests/test_fd_benches.py: twice the VCMC wire load at ff_hot in slow mode holds 55 deg
+     - phase_margin_cm at every corner, both modes and phases (59.9 deg worst with the drawn leaves, ff_hot
+       slow); stab_fd prints fc_cm_mhz; tests/test_fd_benches.py: twice the VCMC wire load at ff_hot in slow
+       mode holds 55 deg
      - built
    * - FD3
      - in reset with both outputs at VDD the pair is cut off and a state at 44 uA holds
@@ -307,7 +308,9 @@ or run that now covers it.
      - a common-mode clamp, NMOS followers from VDD with their gates on SENSE, pulls N1P and N1N up when the
        sensed common mode rises; off in normal operation
      - bias_startup on startup_fd's four starts, rails at VDD and at VSS included, at every corner and mode;
-       settle_fd prints the clamp's current over the settled holds (0.4 pA fast, 10 pA slow at ff_cold)
+       the project's row clamp_off (signoff/aalca_fd_schematic.toml, bench clamp_fd on the schematic, whose
+       device names an extraction renumbers) holds the clamp's current over the settled holds under 1% of the
+       half tail at every corner and mode
      - built
    * - FD4
      - with both outputs at one rail every offset sample reads about 0 mV and the sigma passes
@@ -316,4 +319,56 @@ or run that now covers it.
        fell back to a transient one
      - tests/test_fd_benches.py: VCMC forced to 0 V prints 1000 mV, a 10 mV source at INP reads 10.0 mV,
        and log cases for a transient operating point, a latched and a one-sided output
+     - built
+
+5. Review of the drawn versions
+-------------------------------
+
+Once every leaf was drawn, the final reset switch (one gate with its quiet rail) and the drawn differential
+version were read and simulated by one reviewer who had no part in them, in scratch decks at the five
+corners, the crossings and on mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - status
+   * - S9-1
+     - stab_fd's amplify-phase copy at ff, 3.0 V, 85 C fell back to a transient operating point with its
+       tail in triode, and loopgain.py printed 59.61 deg from that state; the crossings record took it as met
+     - serious
+     - every post step that reads an operating point refuses the fallback (bench/operating_point.py); the
+       quiet rails' nodesets moved to values that hold at every corner and crossing; the crossings rerun
+     - both configurations' posts; tests/test_fd_benches.py; the crossings records of the differential
+       version
+     - built
+   * - S9-2
+     - with mismatch the output common mode in reset lies up to 25.35 mV from VCM (5 of 30 seeds at tt), out
+       of the start-up row's 20 mV band, which only the nominal sample is held to
+     - serious
+     - the project's row cm_reset_mismatch holds every sample to the band; it is unmet. One attempt, a
+       larger VFIX leg, cut the spread by a fifth ("cm_reset_mismatch, attempt 1: a larger VFIX leg"); the
+       common-mode loop's static gain is the next change
+     - cm_reset_mismatch (30 samples at tt)
+     - open: on the open list
+   * - S9-3
+     - a slow RST edge (200 ns) drives each column's first inverter through its middle: 283 to 454 uA peak,
+       5.9 to 9.2 pC per edge per column
+     - minor
+     - none to the circuit in this step; the datasheet's pin table gives the RST edge of the benches (2 ns)
+       and the charge a 200 ns edge draws
+     - the datasheet's pin table
+     - built
+   * - S9-4
+     - stale figures: VQ's dip after RST falls (85 to 100 mV, not 50), the CM margin (59.9 deg with the drawn
+       leaves), FD3's clamp figure now from clamp_fd; no time from RST to VIN's edge stated
+     - minor
+     - the texts corrected; the datasheet states that VIN's edge comes at least 300 ns after RST falls, as in
+       every bench, since VQ needs 315 to 370 ns to return within 1 mV
+     - aalca_fb's schematic text, this table, the datasheet
      - built

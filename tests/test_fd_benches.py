@@ -65,6 +65,7 @@ def test_differential_record_reads_as_the_single_ended_one(tmp_path):
         time, vsrc, vout = map(float, row.split())
         lines.append("".join(f"{value: .10e} " for value in (time, vsrc, vout - 1.0)))
     (tmp_path / "settle.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "run.log").write_text("Circuit: * settle_fd\n")
     status, figures, _, stderr = post("settle_fd", tmp_path)
     assert status == 0, stderr
     single = subprocess.run([sys.executable, "bench/settling.py", "tests/cases/settling/exp_tau30.dat"],
@@ -144,6 +145,22 @@ def test_offset_log_cases(name, expected, tmp_path):
     assert status == 0, stderr
     assert figures["vos_mv"] == pytest.approx(expected, abs=1e-3)
     assert (expected == 1000.0) == any("printed as 1000 mV" in line for line in lines)
+    # the common mode's distance from VCM: 0.0 mV for the sound log, the failing figure where vos fails
+    assert figures["vcm_reset_mv"] == pytest.approx(1000.0 if expected == 1000.0 else 0.0, abs=1e-3)
+
+
+def test_operating_point_check(tmp_path):
+    # a run whose operating point was ngspice's transient fallback fails; a sound log passes
+    for name, status in (("sound.log", 0), ("transient_op.log", 1)):
+        shutil.copy(ROOT / "tests/cases/offset_fd" / name, tmp_path / "run.log")
+        done = subprocess.run([sys.executable, "bench/operating_point.py", str(tmp_path)], cwd=ROOT,
+                              capture_output=True, text=True, check=False)
+        assert done.returncode == status, (name, done.stderr)
+        assert done.stdout == ""
+    (tmp_path / "run.log").unlink()
+    done = subprocess.run([sys.executable, "bench/operating_point.py", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True, check=False)
+    assert done.returncode != 0 and "cannot read" in done.stderr
 
 
 @pytest.mark.parametrize("name, reason", [("no_level.log", "voutn_v"), ("garbled.log", "no number"),

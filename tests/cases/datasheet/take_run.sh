@@ -8,7 +8,7 @@ set -euo pipefail
 
 from=build/signoff
 to=tests/cases/datasheet/runs
-configs="aalca aalca_fd aalca_schematic aalca_fd_schematic aalca_ota aalca_comp aalca_bias aalca_fb aalca_fd_ota aalca_cmfb"
+configs="aalca aalca_fd aalca_schematic aalca_fd_schematic aalca_ota aalca_comp aalca_bias aalca_fb aalca_fd_ota aalca_cmfb aalca_cell aalca_fd_cell"
 
 rm -rf "$to"
 for config in $configs; do

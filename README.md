@@ -72,136 +72,170 @@ at the column's reference level through the same impedance as VINP.
 Every figure, with its limit, corner, source (model, schematic or extracted layout) and run, is in the
 datasheet, "AALCA datasheet" (doc/datasheet.md), which `make datasheet` writes from the last sign-off run.
 
+## Product cells
+
+Both versions are drawn whole, from their leaves' layouts as they are signed off, as the cells a chip team
+places: aalca (114.7 x 166.4 um) and aalca_fd (275.9 x 137.8 um). Each has an xschem symbol
+(design/aalca.sym, design/aalca_fd.sym) for the chip's schematic, whose netlist takes the subcircuit from
+design/aalca.spice or design/aalca_fd.spice with the leaves' netlists, and a LEF abstract (lef/aalca.lef,
+lef/aalca_fd.lef) for the chip's floorplan. The supplies run as 2 um TopMetal1 rails across the cell's
+width; TopMetal2 is left free. Each pin sits on the metal of its own net at the cell's edge, in the order
+of the subcircuit's ports.
+
 ## Results
 
-From `bash .ci/run` on a clean clone of commit b0c2f61, 2026-12-25: signoff's spec/table.md and values.csv
-of that run. The datasheet, generated from the same run, gives every figure with its corner, mode and source. The three drawn leaves (aalca_ota, aalca_comp, aalca_bias) are simulated from the C-only
-extraction of their layouts, with the NWell junctions that Magic leaves out added by `make pex`; aalca_fb
-stays schematic with its wire-load estimates, and the routes between the leaves are estimates ("AALCA design
-notes", step 3). signoff prints these figures as "met on the schematic" because one leaf is still
-schematic; the table gives the netlists that were simulated. Worst value over the specification's corners
-tt, ss_hot, ss_cold, ff_cold and the row's modes.
+From `signoff run` of every configuration in signoff/ on commit 5c8382c, 2026-12-25, whose designs and
+benches are those of this commit (signoff's spec/table.md and values.csv of each run, the same run that
+doc/datasheet.md is generated from; CI repeats it on every landing). Every leaf is simulated from the C-only
+extraction of its layout, with the NWell junctions that Magic leaves out added by `make pex`; the routes
+between the leaves are estimates, which the product cells' extraction checks (below). Worst value over the
+five corners tt, ss_hot, ss_cold, ff_cold, ff_hot and the row's modes.
 
-| row | limit | worst | where | netlists | status |
-|---|---|---|---|---|---|
-| settle_fast: 0.1% settling, fast mode | <= 400 ns | 162.1 ns | ss_hot | extracted core | met |
-| settle_slow: 0.1% settling, slow mode | <= 1600 ns | 435.5 ns | ss_cold | extracted core | met |
-| phase_margin, worse of amplify and reset phases, both modes | >= 55 deg | 63.66 deg | ff_cold, fast, reset phase | extracted core | met |
-| dc_gain, open loop | >= 66 dB | 79.9 dB | ss_hot, fast | schematic (signoff/aalca_schematic.toml) | met |
-| dc_gain, the locked row | >= 66 dB | 79.5 dB | ss_hot, fast | extracted core | met |
-| noise_fast, input-referred 1 kHz-10 MHz (an estimate: reset kT/C omitted) | <= 100 uV | 67.7 uV | ss_hot | extracted core | met |
-| offset_sigma, 30 fixed-seed mismatch samples | <= 3 mV | 0.95 mV | tt | extracted core | met |
-| idd_fast, supply current with bias | <= 300 uA | 143.3 uA | tt | extracted core | met |
-| bias_startup, worse of ramp and zero-current start | <= 150 us | 86.0 us | ss_cold, slow | extracted core | met |
-| model_settle, real-number model against transistors, fast-mode settling error | <= 15 % | 0.90 % | ss_hot | model and extracted core | met |
-| psrr_100k (stretch) | >= 40 dB | 49.8 dB | ff_cold | extracted core | met |
-| noise_slow, 1 kHz-2.5 MHz (stretch; an estimate) | <= 150 uV | 53.5 uV | ss_hot | extracted core | met |
+The specification's rows of aalca (signoff/aalca.toml and, for the gain on the schematic,
+aalca_schematic.toml) are given in the following table.
 
-The offset sigma reads 0.95 mV on the extracted core over the row's 30 fixed seeds, against 1.62 mV on the
-schematic in step 2. Most of that difference is the scatter of 30 samples: with 200 seeds the two read 1.39
-and 1.31 mV ("AALCA design notes", step 3, and the design review's finding RV7).
-
-The project's own rows and goal, from the same run:
-
-| row | limit | worst | where | netlists | status |
-|---|---|---|---|---|---|
-| settle_fast_tt, the figure of merit's settling time | <= 400 ns | 135.1 ns | tt | extracted core | met |
-| settle_charge_pc, t_settle_fast x idd_fast at tt (goal) | <= 22 pC | 19.4 pC | tt | extracted core | met (19.7 pC on the schematic, 43.2 pC in the first cut) |
-| settle_fast_mismatch, 10 fixed-seed samples, each | <= 400 ns | 136.4 ns | tt | extracted core | met |
-| reset_pedestal, magnitude | <= 15 mV | 3.32 mV | ff_cold, slow | extracted core | met |
-| mode_change_reset (stretch), reset needed after a MODE change | <= 1 us | 0.21 us | ss_hot, into slow | extracted core | met |
-| ota_gain, the op-amp alone on a bench bias | >= 66 dB | 79.3 dB | ss_hot, fast | extracted aalca_ota | met |
-| comp_rz, Rz over (1/gm6)(1 + CL/Cc) | 0.8 to 1.25 | 1.245 | ss_cold, fast | extracted aalca_comp | met |
-| bias_start, the bias alone from a supply ramp | <= 150 us | 86.4 us | ss_cold, fast | extracted aalca_bias | met |
-| model_noise, seeded model noise against the noise bench, error | <= 20 % | 4.2 % | ss_cold | model and extracted core | met |
-
-The planted faults, in the same run: the start-up leg removed from the bias's schematic and layout failed
-bias_startup at every corner and mode (250 us, the run's length), and one input-pair unit's drain taken to
-the other side failed LVS of aalca_ota. The op-amp's tail drawn at a quarter of its width failed noise_fast
-(103.6 uV at ss_hot) but not settle_fast, which it slows to 307.8 ns at ss_hot, within 400 ns: that entry is
-a listed miss in signoff/pending ("AALCA design notes", step 4), and the model bench on the faulted copy
-reads the tail current and the falling slew rate at a quarter of the design's. A MODE change made while RST
-is low shifts the held output by 30.5 to 43.1 mV (the mode bench's dv_mode_mv in the same run), so MODE must
-change only while RST is high.
-
-The drawn cells, from the same run (signoff/aalca_ota.toml, aalca_comp.toml, aalca_bias.toml): each has
-zero DRC errors in the kit's deck, matches its schematic in LVS, and measures clean on the project's own LU.b
-and wide-line spacing script (`make rules`). wiring_fF is the capacitance of the netlist signed off, Magic's
-wiring with the NWell junctions (shown apart).
-
-| cell | area_um2 | wiring_fF | of which NWell junctions | layout |
+| row | limit | worst | where | status |
 |---|---|---|---|---|
-| aalca_ota | 2572.6 | 293.7 | 143.0 fF (the pair's well on TAIL 67.8 fF) | doc/layout_aalca_ota.png |
-| aalca_comp | 759.4 | 37.4 | 14.1 fF | doc/layout_aalca_comp.png |
-| aalca_bias | 3827.6 | 220.2 | 71.9 fF | doc/layout_aalca_bias.png |
+| settle_fast: 0.1% settling, fast mode | <= 400 ns | 163.2 ns | ss_hot | met |
+| settle_slow: 0.1% settling, slow mode | <= 1600 ns | 436.9 ns | ss_cold | met |
+| phase_margin, worse of amplify and reset phases, both modes | >= 55 deg | 59.39 deg | ff_hot, slow, reset phase | met |
+| dc_gain, open loop, extracted / schematic | >= 66 dB | 79.5 / 79.9 dB | ss_hot, fast | met |
+| noise_fast, input-referred 1 kHz-10 MHz (an estimate: reset kT/C omitted) | <= 100 uV | 68.2 uV | ss_hot | met |
+| offset_sigma, 30 fixed-seed mismatch samples | <= 3 mV | 0.95 mV | tt | met |
+| idd_fast, supply current with bias | <= 300 uA | 144.2 uA | tt | met |
+| bias_startup, worse of ramp and zero-current start | <= 150 us | 86.0 us | ss_cold, slow | met |
+| model_settle, real-number model against transistors | <= 15 % | 0.72 % | ss_hot | met |
+| psrr_100k (stretch) | >= 40 dB | 54.1 dB | ff_hot | met |
+| noise_slow, 1 kHz-2.5 MHz (stretch; an estimate) | <= 150 uV | 53.9 uV | ss_hot | met |
 
-Every bench at every corner in both modes on the schematics is in the sweep record, "AALCA: every bench at
-every corner in both modes" (`make sweep`, step 2), and the corner crossings on the drawn core are in
-"AALCA: each block's shortest bench at the corner crossings" (`make crossings` on 2026-12-25): every row met
-there, with the least phase margin 58.01 deg (ff, 3.0 V, 85 C, slow mode, `make crossings` of step 5). What is not met or not built
-yet is in signoff/pending, which `make check` prints.
+The specification's rows of aalca_fd (signoff/aalca_fd.toml and aalca_fd_schematic.toml) are given in the
+following table.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| settle_fast, differential | <= 400 ns | 166.4 ns | ss_hot | met |
+| settle_slow, differential | <= 1600 ns | 313.0 ns | ss_hot | met |
+| phase_margin, differential mode | >= 55 deg | 65.34 deg | ff_hot, slow | met |
+| phase_margin_cm, common-mode loop | >= 55 deg | 59.89 deg | ff_hot, slow | met |
+| dc_gain, differential, extracted / schematic | >= 66 dB | 77.7 / 77.7 dB | ss_hot, fast | met |
+| noise_fast at VINP (an estimate) | <= 100 uV | 68.4 uV | ss_hot | met |
+| offset_sigma, differential, 30 samples | <= 3 mV | 1.20 mV | tt | met |
+| idd_fast, with bias and CMFB | <= 300 uA | 233.1 uA | tt | met |
+| bias_startup, worst of four starts, rails included | <= 150 us | 86.3 us | ss_cold, slow | met |
+| model_settle, differential model | <= 15 % | 1.10 % | ss_cold | met |
+| psrr_100k (stretch), worst of 10 mismatch samples | >= 40 dB | 72.6 dB | tt | met |
+| noise_slow (stretch; an estimate) | <= 150 uV | 54.8 uV | ss_hot | met |
+
+The project's own rows and goal, from the same runs, are given in the following table.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| settle_charge_pc, t_settle_fast x idd_fast at tt (goal) | <= 22 pC | 19.6 pC | tt | met |
+| settle_fast_mismatch, 10 samples, each | <= 400 ns | 137.5 ns | tt | met |
+| reset_pedestal, larger of a 2 ns and a 200 ns RST edge | <= 15 mV | 3.64 mV | ff_hot | met |
+| hold_droop, 1 ms slow-mode hold | <= 1 mV/ms | 0.127 mV/ms | ff_cold | met |
+| mode_change_reset (stretch) | <= 1 us | 0.21 us | ss_hot, into slow | met |
+| model_noise, aalca / aalca_fd | <= 20 % | 4.2 / 3.7 % | ss_cold / ff_hot | met |
+| clamp_off, aalca_fd's clamp in normal operation (schematic) | <= 1 % | 0.16 % | ff_hot, slow | met |
+| cm_reset_mismatch, aalca_fd's common mode in reset, 30 samples, each | <= 20 mV | 25.35 mV | tt, sample 14 | unmet: on the open list |
+
+The offset sigma reads 0.95 mV over the row's 30 fixed seeds; over 200 seeds the fixed-pattern record gives
+1.31 mV (95% interval 1.19 to 1.45 mV), so most of the gap to the 1.62 mV of the first schematic is the
+scatter of 30 samples ("AALCA design notes", step 3, and the design review's finding RV7).
+
+The drawn cells, from their own runs, are given in the following table. Each has zero DRC errors in the
+kit's deck, matches its schematic in LVS, measures clean on the project's own LU.b and wide-line spacing
+script (`make rules`), and meets its own rows on its extraction.
+
+| cell | area | wiring capacitance | own rows |
+|---|---|---|---|
+| aalca_ota | 2572.6 um2 | 293.7 fF | ota_gain 76.5 dB at worst |
+| aalca_comp | 759.4 um2 | 37.4 fF | comp_rz 1.245 at worst (0.8 to 1.25) |
+| aalca_bias | 3827.6 um2 | 220.2 fF | bias_start 86.4 us |
+| aalca_fb | 5582.9 um2 | 175.2 fF | Cin/Cf within 0.077% of 4, Ron 1.31 kOhm |
+| aalca_fd_ota | 3353.7 um2 | 440.7 fF | fd_ota_gain 73.5 dB at worst |
+| aalca_cmfb | 2155.2 um2 | 180.4 fF | sense error 0.0004 mV |
+| aalca (product) | 19094.1 um2 | 797.0 fF | whole cell settles in 163.3 ns at worst |
+| aalca_fd (product) | 38010.7 um2 | 1536.5 fF | whole cell settles in 166.4 ns at worst |
+
+The product cells, extracted whole, settle within 0.1 ns of the leaf-level runs whose routes are estimates.
+The planted faults, in the same runs: the start-up leg removed fails bias_startup at every corner and mode,
+an input-pair unit's drain taken to the other side fails LVS of aalca_ota, the CMFB's error pair swapped
+fails aalca_fd's start-up (the outputs latch at a rail), and a sense resistor's end taken to the other output
+fails LVS of aalca_cmfb. The op-amp's tail drawn at a quarter of its width fails noise_fast but not
+settle_fast, which it slows to 308 ns at ss_hot: that entry is a listed miss on the open list.
+
+The corner crossings of both versions met every row ("AALCA: each block's shortest bench at the corner
+crossings", `make crossings`; least phase margin 58.5 deg, ff at 3.0 V and 85 C, slow mode), and the load
+record puts the largest load that holds 55 deg at ff_hot at 1.36 pF for aalca and 1.95 pF for aalca_fd
+("AALCA: phase margin against output load", `make loads`). What is not met or not built is in
+signoff/pending, which `make check` prints: the tail fault's miss, the common mode under mismatch, and two
+listed misses of the differential review's checks.
 
 ## Use
 
 On a fresh machine with the tools below, these do all the set-up themselves (they install the Python packages
-that are missing, netlist the schematics, draw and extract the drawn leaves):
+that are missing, netlist the schematics, draw and extract the drawn cells):
 
     make sim MODE=fast CORNER=tt      # the whole amplifier at transistor level: its settling time, t_settle_ns
-    make check                        # the tests: netlist, layout, rules, extraction, pytest, signoff run on
-                                      # each configuration, the open list
+    make check                        # the tests: netlist, layout, rules, extraction, LEF, pytest, signoff run
+                                      # on each configuration, the datasheet into build/, the open list
 
 Also `make stab MODE=slow` (phase margin by Tian's injection, loop closed at DC), `make noise MODE=fast`
 (input-referred .noise integrated over 1 kHz-10 MHz), `make mode MODE=fast` (the mode bench: reset time
-needed after a change into that mode) and `make sweep`. MODE is fast or slow; CORNER is one
-of tt, ss_hot, ss_cold, ff_cold, ff_hot; VARIANT is se (aalca, the default) or fd (aalca_fd, the fully
-differential version) for sim, stab, noise and model-check; anything else stops with a message naming the
-valid values. Each target writes its runs to build/runs/TARGET-VARIANT-CORNER-MODE/, so targets started
-together do not meet.
+needed after a change into that mode) and `make sweep`. MODE is fast or slow; CORNER is one of tt, ss_hot,
+ss_cold, ff_cold, ff_hot; VARIANT is se (aalca, the default) or fd (aalca_fd) for sim, stab, noise and
+model-check; anything else stops with a message naming the valid values. Each target writes its runs to
+build/runs/TARGET-VARIANT-CORNER-MODE/, so targets started together do not meet in signoff's build folder.
 
-`make model-check CORNER=ss_hot` runs the model bench at that corner: it fits the real-number model
-model/aalca.sv to block runs of the drawn core (open-loop response, operating-point currents, capacitors,
-offset and noise), runs the settle bench's stimulus through the transistors and through the model in
-Icarus Verilog, and prints t_model_ns, t_xtor_ns and settle_err_pct (the whole run is in
-build/runs/model-check-se-CORNER-MODE.log). The model takes MODE and RST as the amplifier does; MODE must change only while
-RST is high, and a change made with RST low warns and shifts the held output, as the transistors do.
+`make model-check CORNER=ss_hot` (VARIANT=fd for the differential model) runs the model bench at that corner:
+it fits the real-number model, model/aalca.sv or model/aalca_fd.sv, to block runs of the drawn cells
+(open-loop response, operating-point currents, capacitors, offset, noise and, for aalca_fd, the common-mode
+loop's crossover), runs the settle bench's stimulus through the transistors and through the model in Icarus
+Verilog, and prints t_model_ns, t_xtor_ns and settle_err_pct (the whole run is in
+build/runs/model-check-VARIANT-CORNER-MODE.log). The models take MODE and RST as the amplifier does; MODE must
+change only while RST is high.
 
-`make datasheet` writes doc/datasheet.md from the last sign-off run under build/signoff/ and fails on a
-missing or garbled figure. Where a report of the run is missing, as in a clean clone, it first runs `make
-netlist layout pex` and `signoff run` on each configuration. `make plots` runs the settle, stab and noise
-benches at tt (noise in both modes) and redraws the datasheet's plots, doc/plot_*.png. Neither is part of
-`make check`.
+`make datasheet` writes doc/datasheet.md, "AALCA datasheet", from the last sign-off runs under build/signoff/
+and fails on a missing or garbled figure; where a report is missing, as in a clean clone, it runs the
+sign-off first. `make plots` runs the settle, stab and noise benches of aalca at tt and redraws the
+datasheet's plots, doc/plot_*.png. Neither is part of `make check`.
 
-`make layout` draws the three drawn leaves from their Magic scripts (layout/CELL.tcl) into build/layout/,
-`make rules` measures LU.b and the wide-line spacing rules on them with the project's own KLayout script,
-`make pex` extracts them (`signoff extract`, capacitance only) and adds the NWell junctions, and `make
-pictures` renders doc/layout_CELL.png. `make schematics` renders each leaf's schematic as
-doc/schematic_CELL.png (doc/render_schematic.py: xschem's SVG, turned into PNG by the Python package cairosvg);
-it is not part of `make check`.
+`make layout` draws every leaf and then both product cells from their Magic scripts (layout/CELL.tcl) into
+build/layout/, `make rules` measures LU.b and the wide-line spacing rules on them with the project's own
+KLayout script, `make pex` extracts them (`signoff extract`, capacitance only) and adds the NWell junctions,
+`make lef` writes the product cells' LEF abstracts into build/lef/ (lef/ holds the committed copies, which
+the sign-off holds equal to those), and `make pictures` renders doc/layout_CELL.png. `make schematics`
+renders each leaf's schematic as doc/schematic_CELL.png (xschem's SVG, turned into PNG by the Python package
+cairosvg).
 
-`make crossings` runs each block's shortest bench (startup, olgain, stab and settle, in the modes that their
-rows name) once at the corner crossings of bench/crossings.toml: slow and cold, fast and hot at 3.0 V, and
-the passives' corners against the transistors'. signoff judges every row there against the specification's
-limits, and doc/crossings.md records the figures, misses and failed benches with the date of the run. It
-is not part of `make check`, and the target fails when anything there failed.
-
-Measured on this machine (8 cores), 2026-12-25: `make sim MODE=fast CORNER=tt` took 5.2 s of wall time
-(netlists already made, step 2), and `bash .ci/run` on a clean clone of commit b0c2f61 took 3 min 38 s, of
-which pytest took 1 min 35 s (the model's Icarus runs among them).
+Three records are made outside CI, each a make target that writes its document with the date and the
+commands of its run, failures too: `make crossings` runs each block's shortest bench of both versions at the
+corner crossings (slow and cold, fast and hot at 3.0 V, the passives' corners against the transistors'),
+"AALCA: each block's shortest bench at the corner crossings" and its differential twin; `make fpn` runs 200
+fixed mismatch seeds of the offset, pedestal and gain benches of both versions, "AALCA: column fixed-pattern
+record"; and `make loads` sweeps the output load from 0.5 to 2 pF at the worst corner, "AALCA: phase margin
+against output load". Each target fails when anything in it failed.
 
 ## Tools it needs
 
 ngspice (45), xschem (3.4.7) with the IHP SG13G2 kit under $PDK_ROOT, Magic (8.3) and netgen for layout and
-LVS, Python 3 with NumPy, pytest, the klayout module (the layout scripts), iverilog and vvp (Icarus Verilog,
-the model), GNU make, patch (the planted faults), and **signoff**, the project's sign-off command (`signoff
-help`). `make plots` also needs matplotlib and `make schematics` cairosvg; CI runs neither, so .ci/run does
-not install them. `make check` runs `signoff run` on
-each configuration in signoff/; only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
-everything that failed is on the open list (signoff/pending), and is not a sign-off.
+LVS, Python 3 with NumPy, pytest and the klayout module (the post steps, layout scripts and tests), iverilog
+and vvp (Icarus Verilog, the models), GNU make, patch (the planted faults), and **signoff**, the project's
+sign-off command (`signoff help`). `make plots` also needs matplotlib and `make schematics` cairosvg; CI runs
+neither, so .ci/run does not install them. `make check` runs `signoff run` on each configuration in signoff/;
+only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
+open list (signoff/pending), and is not a sign-off.
 
 ## Layout of the project
 
-design/ (leaves and aalca.spice), layout/ (the Magic scripts of the drawn leaves, the rule and well-junction
-scripts), bench/ (ngspice decks and their Python post steps), signoff/ (aalca.toml, the locked
-aalca.limits.toml, one configuration for each drawn leaf, aalca_schematic.toml for the open-loop gain on the
-schematics, the open list), tests/ (pytest; cases/ holds the project's own test inputs, faults/ the planted faults),
-doc/ (the datasheet and its plots, the design review table, design notes, the sweep and crossings records, the layout and schematic pictures), .ci/run (CI: installs what it uses, runs make check).
+design/ (the leaves' schematics and symbols, design/fd_leaves.py which types out the differential leaves,
+aalca.spice and aalca_fd.spice, the product cells' symbols and assemble.py), layout/ (the Magic scripts of
+the leaves and product cells, the LEF writer, the rule, well-junction and EXTBlock scripts), lef/ (the
+product cells' LEF abstracts), bench/ (ngspice decks, their Python post steps and the records'
+configurations), model/ (the two real-number models and their testbenches), signoff/ (each version's
+configuration with its locked limits, one configuration for each drawn leaf and product cell, the
+schematic-gain configurations, the open list), tests/ (pytest; cases/ holds the project's own test inputs,
+faults/ the planted faults), doc/ (the datasheet and its plots, the design review table, design notes and the
+attempts at missed rows, the records, the layout and schematic pictures), .ci/run (CI: installs what it
+uses, runs make check).

@@ -13,3 +13,4 @@
 | Differential supply rejection at 100 kHz, fast mode, worst of the mismatch samples | at least 40 | 72.574 | dB | tt fast=1 sample 5 | 72.574 | 74.391 | met (stretch) |
 | Input-referred noise at VINP, 1 kHz to 2.5 MHz, slow mode, reset open (estimate: reset kT/C omitted) | at most 150 | 54.832 | uV | ss_hot fast=0 | 37.82 | 54.832 | met (stretch) |
 | Differential real-number model against the transistors: input-referred noise at VINP of a seeded model run, 1 kHz to 10 MHz, fast mode, error | at most 20 | 3.6575 | % | ff_hot fast=1 | 3.2422 | 3.6575 | met |
+| Output common mode against VCM in reset, magnitude, on 30 fixed-seed mismatch samples, each held to the start-up row's band | at most 20 | 25.35 | mV | tt fast=1 sample 14 | 0.6308 | 25.35 | missed |

@@ -176,7 +176,7 @@ rules: layout
 
 # The layout pictures of the datasheet (doc/layout_CELL.png), rendered with the kit's layer colours.
 pictures: layout
-	@for cell in $(DRAWN); do python3 doc/render_layout.py build/layout/$$cell.gds doc/layout_$$cell.png 800 || exit 1; done
+	@for cell in $(DRAWN) $(PRODUCTS); do python3 doc/render_layout.py build/layout/$$cell.gds doc/layout_$$cell.png 800 || exit 1; done
 
 # The schematic pictures (doc/schematic_CELL.png): xschem's SVG of each leaf, made PNG by cairosvg.
 schematics:

@@ -219,10 +219,10 @@ def noise_run(folder, header, netlist, fast):
     return math.sqrt(noise_sum.integrate(freq, power_in, *band)), band
 
 
-def caps_run(folder, header, netlist):
+def caps_run(folder, header, netlist, deck="model_caps.sp", amplifier=AMPLIFIER):
     sub = folder / "caps"
     sub.mkdir(exist_ok=True)
-    figures = run_ngspice("caps", deck_text(ROOT / "bench" / "model_caps.sp", header, netlist, 1), sub)
+    figures = run_ngspice("caps", deck_text(ROOT / "bench" / deck, header, netlist, 1, amplifier=amplifier), sub)
     cin, cw, cf, ron, cc, cinn = need(figures, ["cin_pf", "cw_pf", "cf_pf", "ron_ohm", "cc_pf", "cinn_pf"], "caps")
     values = {"cin": cin * 1e-12, "cw": cw * 1e-12, "cf": cf * 1e-12, "ron": ron, "cc": cc * 1e-12,
               "cp": (cinn - cin - cf) * 1e-12}

@@ -7,16 +7,12 @@
 
 import argparse
 import math
-import re
 import sys
-from pathlib import Path
-
-import numpy as np
 
 import loopgain
 import noise_sum
-from model import (BenchError, ROOT, bench_load, deck_text, environment, fit_open_loop, model_noise, need,
-                   run_model, run_ngspice, settle_err_pct, settle_time, subcircuit)
+from model import (BenchError, ROOT, bench_load, caps_run, deck_text, environment, fit_open_loop, model_noise,
+                   need, run_model, run_ngspice, settle_err_pct, settle_time, subcircuit)
 from wrdata import TableError, read_table
 
 MODEL = ROOT / "model" / "aalca_fd.sv"
@@ -83,21 +79,6 @@ def cm_run(folder, header, netlist, fast):
     return fc_mhz * 1e6
 
 
-def caps_run(folder, header, netlist):
-    sub = folder / "caps"
-    sub.mkdir(exist_ok=True)
-    figures = run_ngspice("caps", deck_text(ROOT / "bench" / "model_fd_caps.sp", header, netlist, 1,
-                                            amplifier=AMPLIFIER), sub)
-    cin, cw, cf, ron, cc, cinn = need(figures, ["cin_pf", "cw_pf", "cf_pf", "ron_ohm", "cc_pf", "cinn_pf"], "caps")
-    values = {"cin": cin * 1e-12, "cw": cw * 1e-12, "cf": cf * 1e-12, "ron": ron, "cc": cc * 1e-12,
-              "cp": (cinn - cin - cf) * 1e-12}
-    for name, low, high in (("cin", 1e-12, 4e-12), ("cf", 0.25e-12, 1e-12), ("cc", 0.2e-12, 2e-12),
-                            ("cp", 1e-15, 1e-12), ("cw", 0.0, 0.2e-12), ("ron", 10.0, 1e5)):
-        if not low <= values[name] <= high:
-            raise BenchError(f"caps: {name} = {values[name]:g} lies outside {low:g} to {high:g}")
-    return values
-
-
 def offset_run(folder, header, netlist, fast):
     """The differential offset of the nominal sample, V, from the offset_fd bench's levels."""
     sub = folder / "offset"
@@ -157,7 +138,7 @@ def main(argv=None):
         # block runs
         fits = {mode: opamp_run(folder, header, netlist, mode, devices) for mode in (1, 0)}
         fcm = {mode: cm_run(folder, header, netlist, mode) for mode in (1, 0)}
-        caps = caps_run(folder, header, netlist)
+        caps = caps_run(folder, header, netlist, "model_fd_caps.sp", AMPLIFIER)
         vos = offset_run(folder, header, netlist, fast)
         noise = {mode: noise_run(folder, header, netlist, mode) for mode in (1, 0)}
         en = {mode: vn / math.sqrt(band[1] - band[0]) for mode, (vn, band) in noise.items()}

@@ -35,8 +35,8 @@ def start_time(time, current, design_ua, tail=TAIL):
     return time[outside[-1] + 1] * 1e6, ""
 
 
-def read_record(path, stop):
-    rows = read_table(path, ("time", "ia", "ib"), minimum_rows=10)
+def read_record(path, stop, columns=("time", "ia", "ib")):
+    rows = read_table(path, columns, minimum_rows=10)
 
     # A full run ends on the deck's stop time, so a record that ends more than one output step away
     # from it is cut short, or comes from another deck.

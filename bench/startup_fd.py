@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from startup import start_time
-from wrdata import TableError, read_table
+from startup import read_record, start_time
+from wrdata import TableError
 
 DESIGN_UA = {1: 240.0, 0: 70.0}        # the differential version's current budgets, fast and slow
 CM_BAND   = 0.020                      # output common mode within 20 mV of VCM
@@ -27,21 +27,6 @@ def cm_time(time, error):
     return time[outside[-1] + 1] * 1e6, ""
 
 
-def read_record(path, stop):
-    rows = read_table(path, COLUMNS, minimum_rows=10)
-
-    # A full run ends on the deck's stop time, so a record that ends more than one output step away
-    # from it is cut short, or comes from another deck.
-    time = rows[:, 0]
-    step = float(np.max(np.diff(time)))
-    ends = f"it ends at {time[-1] * 1e6:.2f} us, the deck stops at {stop * 1e6:.2f} us"
-    if time[-1] < stop - step:
-        raise TableError(f"{path} is short: {ends}")
-    if time[-1] > stop + step:
-        raise TableError(f"{path} is too long: {ends}")
-    return rows
-
-
 def main():
     parser = argparse.ArgumentParser(description="Start-up time, the worst of four starts.")
     parser.add_argument("folder", type=Path)
@@ -53,7 +38,7 @@ def main():
 
     path = args.folder / "startup.dat"
     try:
-        rows = read_record(path, args.stop)
+        rows = read_record(path, args.stop, COLUMNS)
     except TableError as error:
         sys.exit(f"startup_fd: error: {error}")
 

@@ -21,9 +21,9 @@ Rows that the specification holds at fewer corners, dc_gain (ss_hot), are judged
 | row | limit | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|
 | settle_fast | at most 400 ns | 159.356 ns, met | 122.452 ns, met | 124.405 ns, met | 152.49 ns, met |
-| settle_slow | at most 1600 ns | 288.936 ns, met | 214.159 ns, met | 218.148 ns, met | 271.139 ns, met |
+| settle_slow | at most 1600 ns | 288.936 ns, met | 214.159 ns, met | 218.147 ns, met | 271.139 ns, met |
 | phase_margin | at least 55 deg | 73.84 deg, met | 64.17 deg, met | 64.49 deg, met | 74.26 deg, met |
-| phase_margin_cm | at least 55 deg | 67.67 deg, met | 59.61 deg, met | 60.13 deg, met | 67.4 deg, met |
+| phase_margin_cm | at least 55 deg | 67.67 deg, met | 59.84 deg, met | 60.13 deg, met | 67.4 deg, met |
 | dc_gain | at least 66 dB | 81.42097 dB, met | 72.76328 dB, met | 75.98032 dB, met | 80.06871 dB, met |
 | bias_startup | at most 150 us | 86.27 us, met | 72.87 us, met | 86.03 us, met | 77.09 us, met |
 
@@ -47,7 +47,7 @@ startup_fd ss_cold fast=1: t_ramp_us=85.97, t_held_us=4.87, t_high_us=1.39, t_lo
 settle_fd ff_hot_low fast=1: vcm_rise=2.9772, vcm_fall=2.3387, vcm_err_mv=2.9772, t_rise_ns=122.41, t_fall_ns=122.45, t_settle_ns=122.45
 settle_fd ff_hot_low fast=0: vcm_rise=0.99069, vcm_fall=1.5067, vcm_err_mv=1.5067, t_rise_ns=211.27, t_fall_ns=214.16, t_settle_ns=214.16
 stab_fd ff_hot_low fast=0: pm_amp_deg=96.62, pm_rst_deg=64.17, pm_deg=64.17, fc_mhz=19.384, gm_db=25.67, pm_cm_amp_deg=69.07, pm_cm_rst_deg=59.84, pm_cm_deg=59.84, fc_cm_mhz=4.315, gm_cm_db=21.33
-stab_fd ff_hot_low fast=1: pm_amp_deg=112.82, pm_rst_deg=68.16, pm_deg=68.16, fc_mhz=54.726, gm_db=22.62, pm_cm_amp_deg=59.61, pm_cm_rst_deg=65.07, pm_cm_deg=59.61, fc_cm_mhz=6.094, gm_cm_db=12.37
+stab_fd ff_hot_low fast=1: pm_amp_deg=112.07, pm_rst_deg=68.16, pm_deg=68.16, fc_mhz=54.724, gm_db=22.62, pm_cm_amp_deg=70.81, pm_cm_rst_deg=65.07, pm_cm_deg=65.07, fc_cm_mhz=9.979, gm_cm_db=19.25
 olgain_fd ff_hot_low fast=0: a0=5333.5, f_unity=2.7851e+07, a0_db=74.54, gbw_mhz=27.851
 olgain_fd ff_hot_low fast=1: a0=4346.7, f_unity=7.2627e+07, a0_db=72.763, gbw_mhz=72.627
 startup_fd ff_hot_low fast=0: t_ramp_us=68.71, t_held_us=0.69, t_high_us=0.26, t_low_us=0.63, t_start_us=68.71

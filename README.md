@@ -84,9 +84,9 @@ of the subcircuit's ports.
 
 ## Results
 
-From `signoff run` of every configuration in signoff/ on commit 5c8382c, 2026-12-25, whose designs and
-benches are those of this commit (signoff's spec/table.md and values.csv of each run, the same run that
-doc/datasheet.md is generated from; CI repeats it on every landing). Every leaf is simulated from the C-only
+From `bash .ci/run` on a clean clone of commit 7468f47 with an empty HOME, 2026-12-25: signoff's
+spec/table.md and values.csv of each configuration's run, from which doc/datasheet.md is generated (an
+earlier `signoff run` of every configuration on commit 5c8382c gave the same tables). Every leaf is simulated from the C-only
 extraction of its layout, with the NWell junctions that Magic leaves out added by `make pex`; the routes
 between the leaves are estimates, which the product cells' extraction checks (below). Worst value over the
 five corners tt, ss_hot, ss_cold, ff_cold, ff_hot and the row's modes.
@@ -163,7 +163,7 @@ The planted faults, in the same runs: the start-up leg removed fails bias_startu
 an input-pair unit's drain taken to the other side fails LVS of aalca_ota, the CMFB's error pair swapped
 fails aalca_fd's start-up (the outputs latch at a rail), and a sense resistor's end taken to the other output
 fails LVS of aalca_cmfb. The op-amp's tail drawn at a quarter of its width fails noise_fast but not
-settle_fast, which it slows to 308 ns at ss_hot: that entry is a listed miss on the open list.
+settle_fast, which it slows to 309.7 ns at ss_hot: that entry is a listed miss on the open list.
 
 The corner crossings of both versions met every row ("AALCA: each block's shortest bench at the corner
 crossings", `make crossings`; least phase margin 58.5 deg, ff at 3.0 V and 85 C, slow mode), and the load
@@ -208,6 +208,10 @@ KLayout script, `make pex` extracts them (`signoff extract`, capacitance only) a
 the sign-off holds equal to those), and `make pictures` renders doc/layout_CELL.png. `make schematics`
 renders each leaf's schematic as doc/schematic_CELL.png (xschem's SVG, turned into PNG by the Python package
 cairosvg).
+
+Measured on this machine (8 cores), 2026-12-25: `make sim MODE=fast CORNER=tt` on a clean clone of commit
+7468f47, with nothing built, took 34.5 s of wall time (netlisting, drawing and extracting included), and
+`bash .ci/run` on a clean clone of commit 7468f47 took 17 min 49 s, of which pytest took 6 min 37 s.
 
 Three records are made outside CI, each a make target that writes its document with the date and the
 commands of its run, failures too: `make crossings` runs each block's shortest bench of both versions at the

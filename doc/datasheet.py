@@ -380,9 +380,10 @@ def section_description(readme, pictures):
         "switched-capacitor stage with a gain of -Cin/Cf = -4 around a two-stage Miller op-amp, built from sg13_hv "
         "devices on a 3.3 V supply. In fast mode (MODE high) it settles a 1 V output step to 0.1% within 400 ns "
         "into a 1 pF column-ADC sampling capacitor. In slow mode (MODE low) every op-amp current drops to a "
-        "quarter for low-frame-rate capture. It comes in two versions with the same gain, speed, current and "
-        "corners: aalca, single-ended, and aalca_fd, fully differential with common-mode feedback, for "
-        "differential column ADCs.",
+        "quarter for low-frame-rate capture. The bias core and the quiet rail keep their current, so in slow "
+        "mode the cell draws more than a quarter of its fast-mode supply current. It comes in two versions "
+        "with the same gain, speed, supply-current limit and corners: aalca, single-ended, and aalca_fd, fully "
+        "differential with common-mode feedback, for differential column ADCs.",
         "",
         "A conversion begins with RST high. The reset switch across Cf is then closed and holds VOUT at VREF plus "
         "the op-amp's offset. RST falls, the pixel column steps VIN down by up to 0.25 V, and VOUT rises by four "

@@ -11,7 +11,7 @@ AALCA design review
 
 AALCA's plan was reviewed before any circuit existed (findings DR1 to DR11), read again against the
 specification (R2-1), the first cut was reviewed once it had landed (RV1 to RV5), and the drawn core once it
-had been extracted (RV6 to RV10). The table below holds
+had been extracted (RV6 to RV11). The table below holds
 every finding with its failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its status. "Built" means that the test or run exists and runs in ``make check``; the
 figures of the rows are in the README's results table, with the run that made them.
@@ -196,6 +196,13 @@ figures of the rows are in the README's results table, with the run that made th
      - one figure from the run named; the gate area each pin drives in the datasheet's pin table
      - the crossings record and the README give one figure, from the run named; the datasheet's pin table
        gives the gate area that RST and MODE drive, computed from the leaves' netlists
+     - built
+   * - RV11
+     - slow mode called quarter-current, though the bias core and quiet rail keep theirs; both versions said
+       to draw the same current
+     - minor
+     - texts corrected; no circuit change
+     - the README's opening and its differential section; datasheet section 1
      - built
 
 2. Second review, case R2-1

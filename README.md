@@ -3,8 +3,9 @@
 AALCA is the column amplifier of the sensor platform's image-sensor chips: an inverting switched-capacitor
 stage of gain -Cin/Cf = -4 around a two-stage Miller op-amp, all sg13_hv devices on a 3.3 V supply (rated
 3.0 to 3.6 V, -20 to 85 C). It settles a 1 V output step to 0.1% within 400 ns into a 1 pF column-ADC
-sampling capacitor, drawing at most 0.3 mA; a quarter-current slow mode (MODE low) serves low-frame-rate
-capture. Four blocks, each an xschem schematic under design/, joined in design/aalca.spice:
+sampling capacitor, drawing at most 0.3 mA; a slow mode (MODE low) that runs the op-amp at a quarter of its
+current serves low-frame-rate capture. Four blocks, each an xschem schematic under design/, joined in
+design/aalca.spice:
 
 ```
               RST ─────────────────────────┐
@@ -42,10 +43,11 @@ the noise figures.
 
 ## The fully differential version (aalca_fd)
 
-aalca_fd serves differential column ADCs with the same gain of four, speed, current and corners. VINP takes
-the pixel column and VINN the column's reference, each through its own Cin; the output is VOUTP - VOUTN, a
-1 V differential step from VINP's 0.25 V step, with both outputs held at VCM (1.0 V, the reset level) by a
-common-mode feedback loop. Two new leaves join the shared ones, and design/aalca_fd.spice connects them:
+aalca_fd serves differential column ADCs with the same gain of four, speed, supply-current limit and corners.
+VINP takes the pixel column and VINN the column's reference, each through its own Cin; the output is
+VOUTP - VOUTN, a 1 V differential step from VINP's 0.25 V step, with both outputs held at VCM (1.0 V, the
+reset level) by a common-mode feedback loop. Two new leaves join the shared ones, and design/aalca_fd.spice
+connects them:
 
 ```
  VINP ─(5k)─ aalca_fb (P side) ── INN ─┐                 ┌─ OAP ── VOUTP ── 1 pF (bench)
